@@ -1,0 +1,74 @@
+poise-jitter noise: jitter terms of one crossing from .noise
+* ------------------------------------------------------------------------------
+* noise.sp: jitter estimate of one ramp crossing
+* ------------------------------------------------------------------------------
+* ngspice has no periodic noise analysis. Each term is taken at a fixed
+* operating point with the blocks that make it, and pjmeas.noise integrates
+* the spectra. KLU is kept off, since it breaks .noise.
+.option sparse
+.param vdd=1.2 vddd=1.2
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+
+* currents into RAMP, held at mid-ramp, one unit steered onto it
+iiref_current iref_current 0 10u
+xmirror_current vdda 0 iref_current vbp_current vbc_current hold pj_mirror
+xsteer_current  vdda 0 vbp_current vbc_current vdda hold pj_steer
+vhold hold 0 dc 0.2 ac 1
+hsense sense 0 vhold 1
+
+* reset closed, I_DC flowing through it
+iiref_reset iref_reset 0 10u
+xmirror_reset vdda 0 iref_reset vbp_reset vbc_reset ramp_reset pj_mirror
+xramp_reset   ramp_reset vdda 0 pj_ramp
+xcomp_reset   vdda 0 vbp_reset ramp_reset vref_reset set_reset pj_comp
+vvref_reset   vref_reset 0 dc 0.4 ac 1
+
+* comparator balanced at VREF
+iiref_comp iref_comp 0 10u
+xmirror_comp vdda 0 iref_comp vbp_comp vbc_comp idc_comp pj_mirror
+vidc_comp    idc_comp 0 0.2
+xcomp        vdda 0 vbp_comp inp_comp vref_comp set_comp pj_comp
+vinp         inp_comp 0 dc 0.4 ac 1
+vvref_comp   vref_comp 0 0.4
+
+* one ramp with its latch, buffer and load
+iiref_ramp iref_ramp 0 10u
+xmirror_ramp vdda 0 iref_ramp vbp_ramp vbc_ramp ramp pj_mirror
+xsteer_ramp  vdda 0 vbp_ramp vbc_ramp steer_ramp ramp pj_steer
+xramp        ramp rst 0 pj_ramp
+xcomp_ramp   vdda 0 vbp_ramp ramp vref set pj_comp
+xlatch       vdda 0 set clr rst rstb pj_latch
+xobuf        vdda 0 rst clkout pj_obuf
+cload        clkout 0 100f
+vsteer       steer_source 0 0
+xbuf_steer   steer_ramp steer_source vddd 0 sg13g2_buf_2
+vclr         clr_source 0 pulse(0 {vddd} 1n 50p 50p 1.2n 20n)
+xbuf_clr     clr clr_source vddd 0 sg13g2_buf_2
+vvref        vref_source 0 0.4
+rvref        vref_source vref 1k
+cvref        vref 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let charge_current = i(vhold)
+print charge_current
+
+noise v(sense) vhold dec 20 1e4 1e10
+setplot noise1
+wrdata noise_current.dat onoise_spectrum
+
+noise v(ramp_reset) vvref_reset dec 20 1e4 1e10
+setplot noise3
+wrdata noise_reset.dat onoise_spectrum
+
+noise v(xcomp.amp) vinp dec 20 1e4 1e10
+setplot noise5
+wrdata noise_comp.dat inoise_spectrum
+
+tran 5p 24n 0 10p
+wrdata noise_ramp.dat ramp rst clkout vref
+.endc
+.end

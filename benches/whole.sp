@@ -1,0 +1,27 @@
+* ------------------------------------------------------------------------------
+* whole.sp: whole-circuit test rig shared by the benches
+* ------------------------------------------------------------------------------
+.include ../spice/pj_core.sp
+.include pj_logic.sp
+
+* defaults for runs by hand; the sign-off tool sets both
+.param vdd=1.2 vddd=1.2
+
+* supplies
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+
+* reference current and threshold
+iiref iref 0 10u
+vvref vref_source 0 0.4
+rvref vref_source vref 1k
+cvref vref 0 2p
+
+* slot clock from 50 ohm, reset released between clock edges
+vclk clk_source 0 pulse(0 {vddd} 0 50p 50p 1.2n 2.5n)
+rclk clk_source clk 50
+vrst rst_n 0 pwl(0 0 5.6n 0 5.65n {vddd})
+
+xlogic vddd 0 clk rst_n steer clr sync pj_logic
+xcore  vdda 0 iref vref steer clr clkout pj_core
+cload  clkout 0 100f

@@ -1,0 +1,153 @@
+==============================
+poise-jitter design review
+==============================
+
+1 Scope
+=======
+
+The plan of the jitter injector was reviewed against its specification before any
+circuit was designed, by reading and arithmetic with integer runs of the modulator,
+and a second review of the plan followed. Both are summarised here with the fix taken
+for each case and the test or run that covers it. A case whose part is not built yet
+says so, and its part is listed in ``signoff/pending``.
+
+2 Findings of the first review
+==============================
+
+The findings of the first review are listed in the table below, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The undithered first-order modulator locks to a tone at exactly 1/64 of the
+       output rate, so its whole quantization error lands on the harmonics
+       (-27 to -41 dBc over start states).
+     - blocks harmonic
+     - LFSR dither of ±64 codes in pj_mod, bit-exact in the model. Record of 16384
+       periods, largest line within two bins of each harmonic.
+     - The LFSR and its update order are fixed in ``rtl/pj_mod.sv``. The model, its
+       harmonic row and the RTL-against-model comparison are not built yet.
+   * - 2
+     - Adding JW and subtracting 512 after a one gives a density of JW/512, so
+       negative words wrap and the transfer is not monotonic in JW.
+     - blocks function_typical, harmonic
+     - acc ← acc + u + 512 − 1024·y with y = (acc ≥ 0), 12-bit accumulator.
+     - ``make rtl-test``: ones per period for JW = -512, -500, -256, 0, 256, 480 and
+       511 against (JW + 512)/256, within 0.02.
+   * - 3
+     - A charge error fixed per run of ones follows the number of runs, which shows
+       as second harmonic (0.3 fC gives -31 dBc).
+     - blocks harmonic
+     - Both switches of pj_steer stay saturated, so the common node does not move.
+       Budget of 0.05 fC per run at every corner.
+     - The steered-cell block run of the first cut (section 4) and the transfer
+       bench, which prints each pattern's delay. The model's per-run charge is not
+       built yet.
+   * - 4
+     - RAMP rests at I_DC·R_on during reset and takes the switch's charge at release,
+       while the model started the ramp at 0 V.
+     - blocks model_agreement
+     - The reset settles within 0.1 mV of its floor. The model will take the start
+       voltage and release time from a ramp run.
+     - The transfer bench steps through all 16 patterns after different
+       predecessors. model_agreement is not built yet.
+   * - 5
+     - JW acts one period after it is sampled and the latch powers up set, so a
+       bench could pair each word with the wrong edge.
+     - blocks span, monotonic, function_typical_edges, mismatch_edges
+     - Benches count edges only after the first CLR and pair word k with the edge of
+       period k + 1. In pattern mode the STEER level of each slot must equal the
+       word, or the measurement fails.
+     - ``tests/test_transfer.py`` and ``tests/test_sine_mc.py``: a record shifted by
+       one period fails. transfer, sine and mc rows.
+   * - 6
+     - The comparator's input pair, the drains and the wiring put 0.11 to 0.125 pF on
+       RAMP against 0.05 pF planned.
+     - blocks edge_margin at the slow corners
+     - RAMP totals 1.00 pF at typical, so the MIM is about 0.88 pF. At most 1.10 pF
+       at the wcs corners. Input pair L of at least 1 µm.
+     - edge_margin at ss_cold and ss_hot, transfer bench.
+   * - 7
+     - The jitter budget closed only at typical. At ss_hot kT/C, I_DC and the
+       comparator grow to 15.5 ps.
+     - blocks jitter at ss_hot
+     - Mirror units of at least 2 µm², diode of at least 20 µm², more comparator
+       tail current. Comparator noise over 1/(2·t_d) with t_d from a transient.
+     - Noise bench at all four corners, printing each term.
+   * - 8
+     - A weak-inversion comparator takes 2 to 3 ns at ss_cold, so the reset gets too
+       little time and each period remembers the previous count.
+     - blocks monotonic at ss_cold
+     - Comparator, inverter and latch together at most 1.0 ns at ss_cold, so the
+       reset gets at least 2.7 ns.
+     - Transfer bench at ss_cold, which prints ``comp_delay_ns``.
+   * - 9
+     - A capacitance limit of 1.14 pF left 2.59 ns of margin with I_DC 3% low.
+     - minor
+     - Limit of 1.10 pF at the wcs corners.
+     - As finding 6.
+   * - 10
+     - The comparator's headroom used the long-channel threshold for a 0.5 µm
+       device and showed no margin.
+     - minor
+     - Input pair L of at least 1 µm.
+     - Block run of pj_comp at ss_cold, 1.08 V, -40 C (section 4).
+
+3 Cases of the second review
+============================
+
+The second review found the cases in the table below. Each was run on the shortest
+block simulation that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No
+     - Case
+     - Outcome
+     - Fix, and the test or run that covers it
+   * - 1
+     - The comparator's tail, biased from VBP with a V_ov near 0.2 V, falls into
+       triode at ss_cold, and a pair small enough for the RAMP budget needs about
+       0.6 V of V_SG.
+     - see section 4
+     - see section 4
+   * - 2
+     - R_on was limited at ss_cold, but an NMOS switch is more resistive hot. With
+       I_DC 3% low the reset gets 2.2 ns, so RAMP at release would depend on the
+       previous count by about 65 ps, which a single model start voltage hides.
+     - see section 4
+     - see section 4
+   * - 3
+     - The routed logic's STEER rise and fall delays differ, which adds a charge
+       error per run of ones that no row limits.
+     - not built yet
+     - The flow is not built. Its description in ``signoff/pending`` carries the rule:
+       report STEER's rise-to-fall delay difference from the routed netlist at the slow
+       and fast corners, limit it, and add it to the model's charge per run.
+
+4 Findings of this build
+========================
+
+The cases in the table below were found while building the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No
+     - Case
+     - Fix, and the test that covers it
+   * - B1
+     - The dither was added before the clamp, so near either end of the word range the
+       clamp cut one side of it: JW = -512 gave 0.06 ones per period instead of none.
+     - Near either end the dither is shifted right until it fits, and is zero at the
+       ends. ``make rtl-test`` holds JW = -512 to exactly no ones.

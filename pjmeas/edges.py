@@ -1,0 +1,100 @@
+# ------------------------------------------------------------------------------
+# edges.py: output periods, edges and their words
+# ------------------------------------------------------------------------------
+"""Cut a whole-circuit record into output periods and pair each with its jitter word."""
+
+import dataclasses
+
+import numpy as np
+
+from .waves import MeasurementError, crossings, value_at
+
+SLOT = 2.5e-9
+SLOTS = 8
+STEERED_SLOTS = 4
+
+
+@dataclasses.dataclass
+class Period:
+    index: int    # SYNC pulses since reset, from 0
+    start: float  # the CLK edge that opens slot 0
+    stop: float   # the next period's start
+    edges: list   # CLKOUT rising edges in [start, stop) that follow a ramp
+    steer: tuple  # STEER level in each of the eight slots, 0 or 1
+    stray: int = 0  # CLKOUT rising edges with no ramp before them
+
+    @property
+    def delay(self):
+        """Edge delay from the start of the period, or None without exactly one good edge."""
+        return self.edges[0] - self.start if len(self.edges) == 1 and not self.stray else None
+
+    @property
+    def ones(self):
+        return sum(self.steer[:STEERED_SLOTS])
+
+
+def cut(record, vdd, vddd, vref):
+    """Every whole period after the first CLR, in order.
+
+    An edge counts only if RAMP rose through half of VREF since the last slot of the period
+    before. Otherwise the latch was set again by a comparator that had not recovered.
+    """
+    time = record.time
+    ramp_rise = crossings(time, record["ramp"], vref / 2)
+    clock = crossings(time, record["clk"], vddd / 2)
+    sync = crossings(time, record["sync"], vddd / 2)
+    clear = crossings(time, record["clr"], vddd / 2)
+    output = crossings(time, record["clkout"], vdd / 2)
+    if clear.size == 0:
+        raise MeasurementError("CLR never rises, so no period can be counted")
+    if sync.size < 2:
+        raise MeasurementError("fewer than two SYNC pulses in the record")
+
+    # slot 0 opens on the last CLK edge before SYNC rises
+    starts = []
+    for moment in sync:
+        before = clock[clock <= moment]
+        if before.size == 0 or moment - before[-1] > SLOT:
+            raise MeasurementError(f"no CLK edge within one slot before SYNC at {moment * 1e9:.3f} ns")
+        starts.append(before[-1])
+    starts = np.array(starts)
+    if np.any(np.abs(np.diff(starts) - SLOTS * SLOT) > SLOT / 10):
+        raise MeasurementError("SYNC pulses are not one output period apart")
+
+    periods = []
+    for index, (start, stop) in enumerate(zip(starts[:-1], starts[1:])):
+        if start <= clear[0]:
+            continue
+        level = [value_at(time, record["steer"], start + (slot + 0.5) * SLOT) > vddd / 2 for slot in range(SLOTS)]
+        found = [float(moment) for moment in output if start <= moment < stop]
+        ramped = [moment for moment in found if np.any((ramp_rise >= start - SLOT) & (ramp_rise <= moment))]
+        periods.append(Period(index, float(start), float(stop), ramped, tuple(int(bit) for bit in level),
+                              len(found) - len(ramped)))
+    return periods
+
+
+def missing_edges(periods):
+    """Periods without exactly one output edge that follows a ramp."""
+    return sum(period.delay is None for period in periods)
+
+
+def pair(periods, words):
+    """(index, mode, word, period) for every word whose edge is in the record. Word k shapes period k + 1."""
+    by_index = {period.index: period for period in periods}
+    pairs = []
+    for index, (mode, word) in enumerate(words):
+        period = by_index.get(index + 1)
+        if period is None:
+            continue
+        if any(period.steer[STEERED_SLOTS:]):
+            raise MeasurementError(f"STEER is high after slot 3 in period {period.index}")
+        wanted = tuple((word >> slot) & 1 for slot in range(STEERED_SLOTS))
+        if mode == 1 and period.steer[:STEERED_SLOTS] != wanted:
+            raise MeasurementError(f"period {period.index} steered {period.steer[:STEERED_SLOTS]} but word {index} "
+                                   f"asks for {wanted}, so the record and its words are not aligned")
+        pairs.append((index, mode, word, period))
+    return pairs
+
+
+def pattern_count(word):
+    return bin(word & 0xF).count("1")

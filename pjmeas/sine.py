@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# sine.py: injected tone and analog power
+# ------------------------------------------------------------------------------
+"""Figures of the sine bench: 64 periods of an 80% tone at 1/64 of the output rate."""
+
+import numpy as np
+
+from . import bench, edges, words
+from .waves import MeasurementError, average, figure
+
+SETTLING = 1
+TONE_PERIODS = 64
+
+
+def tone(delays, phases):
+    """Amplitude and mean of the least-squares sine at the tone frequency. phases in radians."""
+    delays, phases = np.asarray(delays, float), np.asarray(phases, float)
+    if delays.size < 4:
+        raise MeasurementError(f"a tone fit needs four delays at least, not {delays.size}")
+    basis = np.column_stack([np.sin(phases), np.cos(phases), np.ones_like(phases)])
+    (sine, cosine, mean), *_ = np.linalg.lstsq(basis, delays, rcond=None)
+    return float(np.hypot(sine, cosine)), float(mean)
+
+
+def supply_power(record, start, stop):
+    """Average power that the analog supply delivers, in watts."""
+    power = average(record.time, record["panalog"], start, stop)
+    if power <= 0:
+        raise MeasurementError(f"the analog supply delivers {power:.4g} W: the record's sign or source is wrong")
+    return power
+
+
+def measure(record, vdd, vddd, vref):
+    periods = edges.cut(record, vdd, vddd, vref)
+    pairs = [pair for pair in edges.pair(periods, words.words("sine")) if SETTLING <= pair[0] < SETTLING + TONE_PERIODS]
+    if len(pairs) < TONE_PERIODS:
+        raise MeasurementError(f"the record holds {len(pairs)} of the {TONE_PERIODS} tone periods")
+    tone_periods = [period for *_, period in pairs]
+    measured = [(index, period.delay) for index, _, _, period in pairs if period.delay is not None]
+    phases = [2 * np.pi * (index - SETTLING) / TONE_PERIODS for index, _ in measured]
+    amplitude, _ = tone([delay for _, delay in measured], phases)
+    power = supply_power(record, tone_periods[0].start, tone_periods[-1].stop)
+    return [figure("missing_edges", edges.missing_edges(periods)),
+            figure("tone_pp_ps", 2 * amplitude * 1e12),
+            figure("analog_mw", power * 1e3),
+            figure("mean_ones", float(np.mean([period.ones for period in tone_periods])))]
+
+
+def main():
+    return bench.run("sine", measure)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,106 @@
+# ------------------------------------------------------------------------------
+# words.py: jitter words of each whole-circuit bench
+# ------------------------------------------------------------------------------
+"""Per-period (mode, word) sequences of the benches, for the cosimulation and the measurements.
+
+Word k is presented in period k and shapes the edge of period k + 1. In pattern mode (mode 1)
+bit k of the word is the STEER level in slot k.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+PATTERN = 1
+MODULATOR = 0
+
+WORD_MIN = -512
+WORD_MAX = 511
+
+# every pattern follows one of very different count
+TRANSFER_PATTERNS = [
+    0b0000, 0b1111, 0b0001, 0b1110, 0b0010, 0b1101, 0b0100, 0b1011,
+    0b1000, 0b0111, 0b0011, 0b1100, 0b0101, 0b1010, 0b0110, 0b1001,
+]
+
+TONE_PERIODS = 64
+TONE_AMPLITUDE = 0.8
+
+
+def clamp(word):
+    return max(WORD_MIN, min(WORD_MAX, word))
+
+
+def tone(count=TONE_PERIODS, amplitude=TONE_AMPLITUDE):
+    """One cycle of the tone at 1/64 of the output rate, rounded half up."""
+    full_scale = -WORD_MIN
+    return [clamp(math.floor(amplitude * full_scale * math.sin(2 * math.pi * n / count) + 0.5)) for n in range(count)]
+
+
+def words(bench):
+    """List of (mode, word) per period for the bench: transfer, sine or mc."""
+    if bench == "transfer":
+        settling = [(PATTERN, 0b0000)] * 3
+        body = [(PATTERN, pattern) for pattern in TRANSFER_PATTERNS]
+        trailing = [(PATTERN, 0b0000)]
+    elif bench == "sine":
+        settling = [(MODULATOR, 0)]
+        body = [(MODULATOR, word) for word in tone()]
+        trailing = [(MODULATOR, 0)]
+    elif bench == "mc":
+        settling = [(PATTERN, 0b0000)]
+        body = [(PATTERN, 0b0000 if n % 2 == 0 else 0b1111) for n in range(6)]
+        trailing = [(PATTERN, 0b0000)]
+    else:
+        raise ValueError(f"no word sequence for bench {bench!r}")
+    return settling + body + trailing
+
+
+BENCHES = ("transfer", "sine", "mc")
+
+
+# ------------------------------------------------------------------------------
+# SystemVerilog include
+# ------------------------------------------------------------------------------
+def svh(bench):
+    """Text of the include that the cosimulation wrapper compiles in."""
+    sequence = words(bench)
+    lines = [
+        "// " + "-" * 77,
+        f"// pj_words.svh: jitter words of the {bench} bench",
+        "// " + "-" * 77,
+        "// {MODE, JW[9:0]} of period index, the last word held after the table",
+        "function automatic logic [10:0] word_at(input int index);",
+        "    case (index)",
+    ]
+    for index, (mode, word) in enumerate(sequence):
+        lines.append(f"        {index:<4}: word_at = {{1'b{mode}, 10'h{word & 0x3FF:03x}}};  // {word}")
+    mode, word = sequence[-1]
+    lines += [
+        f"        default: word_at = {{1'b{mode}, 10'h{word & 0x3FF:03x}}};",
+        "    endcase",
+        "endfunction",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pjmeas.words", description="jitter words of a bench")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--svh", type=Path, help="write the SystemVerilog include here")
+    arguments = parser.parse_args(argv)
+
+    if arguments.svh is None:
+        for mode, word in words(arguments.bench):
+            print(mode, word)
+        return 0
+
+    arguments.svh.parent.mkdir(parents=True, exist_ok=True)
+    arguments.svh.write_text(svh(arguments.bench))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------------------
+# test_transfer.py: transfer figures on made-up records
+# ------------------------------------------------------------------------------
+import pytest
+
+import synthetic
+from pjmeas import edges, transfer, words
+from pjmeas.waves import MeasurementError
+
+BASE = 14.0e-9
+STEP = 93e-12
+
+
+def bits(word):
+    return tuple((word >> slot) & 1 for slot in range(4)) + (0,) * 4
+
+
+def transfer_record(delay_of, shift=0, extra_edges=()):
+    """Record of the transfer words, where word k steers period k + 1 + shift."""
+    sequence = words.words("transfer")
+    count = len(sequence) + 2
+    steer = [(0,) * 8] * count
+    delays = [None] + [BASE] * (count - 1)
+    for index, (_, word) in enumerate(sequence):
+        period = index + 1
+        if period + shift < count:
+            steer[period + shift] = bits(word)
+        if period < count:
+            delays[period] = delay_of(word)
+    return synthetic.record(steer, delays, extra_edges=extra_edges)
+
+
+def linear(word):
+    return BASE - STEP * edges.pattern_count(word)
+
+
+def test_known_span_and_step():
+    lines = dict(line.split(" = ") for line in transfer.measure(transfer_record(linear), 1.2, 1.2, 0.4))
+    assert float(lines["span_ps"]) == pytest.approx(4 * 93, abs=0.5)
+    assert float(lines["min_step_ps"]) == pytest.approx(93, abs=0.5)
+    assert float(lines["missing_edges"]) == 0
+    assert float(lines["delay_p0000_ns"]) == pytest.approx(14.0, abs=1e-3)
+    assert float(lines["delay_p1111_ns"]) == pytest.approx(14.0 - 0.372, abs=1e-3)
+
+
+def test_margin_and_comparator_delay():
+    lines = dict(line.split(" = ") for line in transfer.measure(transfer_record(linear), 1.2, 1.2, 0.4))
+    crossing = BASE - synthetic.LATCH_DELAY
+    release = 20e-9 - 2.5e-9 / 2 + synthetic.LATCH_DELAY / 2
+    assert float(lines["margin_ns"]) == pytest.approx((release - crossing) * 1e9, abs=0.02)
+    assert float(lines["comp_delay_ns"]) == pytest.approx(synthetic.LATCH_DELAY * 1e9, abs=0.02)
+
+
+def test_rising_delay_gives_negative_span():
+    def rising(word):
+        return BASE + STEP * edges.pattern_count(word)
+
+    lines = dict(line.split(" = ") for line in transfer.measure(transfer_record(rising), 1.2, 1.2, 0.4))
+    assert float(lines["span_ps"]) == pytest.approx(-372, abs=0.5)
+    assert float(lines["min_step_ps"]) < 0
+
+
+@pytest.mark.parametrize("late", [0b0001, 0b0111])
+def test_least_step_finds_the_worst_pair(late):
+    """One count-k pattern 120 ps late makes the step into it from below 93 - 120 = -27 ps."""
+
+    def skewed(word):
+        return linear(word) + (120e-12 if word == late else 0)
+
+    lines = dict(line.split(" = ") for line in transfer.measure(transfer_record(skewed), 1.2, 1.2, 0.4))
+    assert float(lines["min_step_ps"]) == pytest.approx(-27, abs=0.5)
+
+
+def test_least_step_in_both_orders():
+    low_first = {0b0000: 10.0, 0b0001: 9.85, 0b0011: 9.7, 0b0111: 9.6, 0b1111: 9.0}
+    high_first = dict(reversed(low_first.items()))
+    assert transfer.least_step(low_first) == pytest.approx(transfer.least_step(high_first))
+    assert transfer.least_step(low_first) == pytest.approx(0.1)
+
+
+def test_record_shifted_by_one_period_fails():
+    with pytest.raises(MeasurementError, match="not aligned"):
+        transfer.measure(transfer_record(linear, shift=1), 1.2, 1.2, 0.4)
+
+
+def test_missing_edge_is_counted_and_span_withheld():
+    def broken(word):
+        return None if word == 0b1111 else linear(word)
+
+    lines = dict(line.split(" = ") for line in transfer.measure(transfer_record(broken), 1.2, 1.2, 0.4))
+    assert float(lines["missing_edges"]) == 1
+    assert "span_ps" not in lines
+
+
+def test_extra_edge_is_counted():
+    record = transfer_record(linear, extra_edges=[4e-9 + 6 * 20e-9 + 3e-9])
+    lines = dict(line.split(" = ") for line in transfer.measure(record, 1.2, 1.2, 0.4))
+    assert float(lines["missing_edges"]) == 1
