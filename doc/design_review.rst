@@ -118,14 +118,22 @@ block simulation that shows it, where the part exists.
      - The comparator's tail, biased from VBP with a V_ov near 0.2 V, falls into
        triode at ss_cold, and a pair small enough for the RAMP budget needs about
        0.6 V of V_SG.
-     - see section 4
-     - see section 4
+     - Held for the plan. Fixed in the design: the tail is biased from its own
+       weak-inversion diode, and the pair (16 µm × 1 µm) adds about 22 to 36 fF to
+       RAMP.
+     - Rows comp_tail_headroom and comp_pair_headroom of the headroom bench, at all
+       four corners: the tail keeps 13 mV beyond its saturation voltage at ss_hot and
+       19 mV at ss_cold, the RAMP-side input device at least 337 mV.
    * - 2
      - R_on was limited at ss_cold, but an NMOS switch is more resistive hot. With
        I_DC 3% low the reset gets 2.2 ns, so RAMP at release would depend on the
        previous count by about 65 ps, which a single model start voltage hides.
-     - see section 4
-     - see section 4
+     - Held for the plan. The reset switch (16 µm × 0.13 µm) is sized at ss_hot:
+       59 Ω, a time constant of about 65 ps. The model is not built yet.
+     - Row reset_on_resistance (at most 300 Ω, all four corners). The transfer bench
+       steps through every pattern after predecessors of different count, and patterns
+       of equal count agree within 3 ps at tt. The model's start voltage, which must
+       follow the previous edge, is listed with the model in ``signoff/pending``.
    * - 3
      - The routed logic's STEER rise and fall delays differ, which adds a charge
        error per run of ones that no row limits.
@@ -151,3 +159,16 @@ The cases in the table below were found while building the first cut.
        clamp cut one side of it: JW = -512 gave 0.06 ones per period instead of none.
      - Near either end the dither is shifted right until it fits, and is zero at the
        ends. ``make rtl-test`` holds JW = -512 to exactly no ones.
+   * - B2
+     - In the transfer bench the first one of a period is worth more than the others:
+       at tt the step from no ones to one is 116 ps, the next three 92, 91 and 84 ps.
+       Patterns of equal count agree within 3 ps whatever their predecessor, so it is
+       not memory of the previous period. Its cause is not found yet.
+     - Monotonic is met at every corner (least step 63 ps at ss_hot). The model must
+       carry this error, because it falls on the harmonics. Listed with the model.
+   * - B3
+     - A mismatch sample at ss_cold whose crossing comes about 18.2 ns into the
+       period loses its next edge: the comparator needs 2.1 ns to recover after the
+       reset, so the latch sets again when CLR falls.
+     - Row mismatch_edges, listed as unmet in ``signoff/pending`` with its attempts in
+       ``doc/failures.md``. The measurement counts such a stray edge as missing.

@@ -13,7 +13,22 @@ The failures are listed in the table below, oldest first.
 | 2 | JW = -512 gave 0.06 ones per period and JW = +511 gave 3.93, not 0 and 3.996 | The ±64-code dither was added before the clamp, so near either end of the range the clamp cut one side of the dither and moved the mean | Within 64 codes of either end the dither is shifted right until its peak fits the distance to that end, and it is zero at the ends; no clamp acts. The Icarus test holds the ideal density to ±0.02 ones at -512, -500, -256, 0, 256, 480 and 511 |
 | 3 | Every reset check of the Icarus test failed | Icarus 13 returns 1 from `$isunknown` of a concatenation that holds no X | The test uses `(^{...}) !== 1'bx` |
 | 4 | `@(posedge clk iff cond)` did not compile in Icarus | Icarus has no `iff` in event controls | The test waits in a loop |
+| 5 | The comparator's INP device sat in triode before the crossing and put about 190 fF on RAMP | The high-impedance node was on the INP device's drain | The NMOS mirror diode is on the INP side |
+| 6 | After a late crossing the whole next period lost its edge in the block ramp bench | With a 2 µA gain-stage load the comparator output was still high when CLR fell, so the reset-dominant latch set again | Gain-stage load of 6 µA |
+| 7 | The next crossing came 110 to 170 ps late after a late predecessor | At reset the tail node drops about 0.4 V and kicks the weak-inversion tail bias through gate-drain capacitance | Separate bias for the gain-stage load and a decoupling capacitor on the tail bias. The memory fell to 36 to 54 ps between crossings 2.3 ns apart |
+| 8 | The steered cell's charge per run of ones reached -0.096 fC at ss_hot | A 1u/2u switch pair in weak inversion left about 25 fF on the common node, whose time constant of about 1 ns never settled for an isolated one | Switches of 0.5u/0.5u, within ±0.011 fC at RAMP = 0.2 V at every corner |
+| 9 | Edges of a mismatch sample at ss_cold were measured 5.4 ns apart, giving a span of -5381 ps | A latch set again after CLR, with RAMP held in reset, gave an edge early in the next period that the measurement took as that period's edge | An edge counts only after RAMP has risen through half of VREF in that period; a stray edge counts as a missing one |
 
 ## 2 Attempts at missed limits
 
-No limit has three recorded attempts yet.
+Each attempt at a limit that is still missed is recorded in the table below.
+
+| Row | Attempt | Design | Figure | Run |
+|---|---|---|---|---|
+| jitter | 1 | First cut: mirror units 1u/2u, comparator pair 16u/1u at about 12 µA a side | 17.95 ps (ss_cold) to 24.60 ps (ss_hot) against 15 ps. At ss_hot the comparator term is 21.3 ps and the current term 11.9 ps | noise bench in `signoff run`, schematic |
+| mismatch_edges | 1 | First cut, comparator of 1.86 ns delay at ss_cold | 1 missing edge in 2 of 30 samples at ss_cold, none at ss_hot | mc bench in `signoff run`, schematic |
+
+The comparator, inverter and latch take 1.44 ns at tt and 1.86 ns at ss_cold against
+the plan's 1.0 ns. A clamp on the high-impedance node, a current-conveyor output and a
+hysteresis load were tried on the block bench and were slower or gave large offsets
+that moved with the corner. Tripling the tail current gained about 15%.
