@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test pytest check signoff run clean
+.PHONY: all netlists test pytest check signoff run plots clean
 all: netlists cosim
 
 # ------------------------------------------------------------------------------
@@ -44,6 +44,10 @@ check: all test signoff
 run: all
 	signoff sim signoff/poise_jitter.toml transfer --corner tt
 	signoff sim signoff/poise_jitter.toml sine --corner tt
+
+# doc/transfer.png and doc/tone.png are generated from the last sign-off run
+plots:
+	$(PYTHON) -m pjmeas.plots build/signoff/poise_jitter doc
 
 clean:
 	rm -rf build

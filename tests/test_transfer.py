@@ -96,3 +96,15 @@ def test_extra_edge_is_counted():
     record = transfer_record(linear, extra_edges=[4e-9 + 6 * 20e-9 + 3e-9])
     lines = dict(line.split(" = ") for line in transfer.measure(record, 1.2, 1.2, 0.4))
     assert float(lines["missing_edges"]) == 1
+
+
+@pytest.mark.parametrize("late", [0b0000, 0b1001])
+def test_margin_is_the_least_over_periods(late):
+    """A pattern 1 ns later than the latest, first or last in the sequence, takes 1 ns off the margin."""
+
+    def skewed(word):
+        return BASE + 1e-9 if word == late else linear(word)
+
+    plain = dict(line.split(" = ") for line in transfer.measure(transfer_record(linear), 1.2, 1.2, 0.4))
+    found = dict(line.split(" = ") for line in transfer.measure(transfer_record(skewed), 1.2, 1.2, 0.4))
+    assert float(found["margin_ns"]) == pytest.approx(float(plain["margin_ns"]) - 1.0, abs=0.02)

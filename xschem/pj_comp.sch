@@ -14,9 +14,9 @@ C {ipin.sym} 320 -260 0 0 {name=p4 lab=INP}
 C {ipin.sym} 480 -260 0 0 {name=p5 lab=INN}
 C {opin.sym} 640 -260 0 0 {name=p6 lab=OUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=nbias}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDDA}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=nbias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
 T {VBP unit copy, 1 uA} 70 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MB2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -31,85 +31,85 @@ C {lab_pin.sym} 820 0 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=VSSA}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=VSSA}
 T {2 uA to tail diode} 910 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MB4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 30 0 1 {name=l13 lab=tbias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MB4 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=VDDA}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=tbias}
-C {lab_pin.sym} 1280 -30 0 1 {name=l15 lab=VDDA}
+C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=tbias}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VDDA}
-T {tail diode, weak inversion} 1330 40 0 0 0.2 0.2 {}
+T {tail diode, weak inversion, 2 fingers} 1330 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MD1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l17 lab=VDDA}
+C {lab_pin.sym} 20 230 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=tbias}
-C {lab_pin.sym} 20 230 0 1 {name=l19 lab=VDDA}
+C {lab_pin.sym} 20 290 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=VDDA}
 T {tail bias decoupling, 64 um2} 70 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 260 0 0 {name=MT l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 290 0 1 {name=l21 lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 260 0 0 {name=MT l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 230 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 400 260 0 0 {name=l22 lab=tbias}
-C {lab_pin.sym} 440 230 0 1 {name=l23 lab=VDDA}
+C {lab_pin.sym} 440 290 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 440 260 0 1 {name=l24 lab=VDDA}
-T {24 uA, Vdsat 0.12 V at ss_cold} 490 300 0 0 0.2 0.2 {}
+T {16x MB4, wide for a low saturation voltage} 490 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 260 0 0 {name=M1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 290 0 1 {name=l25 lab=mirror}
+C {lab_pin.sym} 860 230 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 820 260 0 0 {name=l26 lab=INP}
-C {lab_pin.sym} 860 230 0 1 {name=l27 lab=tail}
+C {lab_pin.sym} 860 290 0 1 {name=l27 lab=mirror}
 C {lab_pin.sym} 860 260 0 1 {name=l28 lab=tail}
-T {pair, L 1 um, tail Vsd 0.14 V at ss_cold} 910 300 0 0 0.2 0.2 {}
+T {pair, L 1 um, 16 um2 sets RAMP load} 910 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 260 0 0 {name=M2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 290 0 1 {name=l29 lab=amp}
+C {lab_pin.sym} 1280 230 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 1240 260 0 0 {name=l30 lab=INN}
-C {lab_pin.sym} 1280 230 0 1 {name=l31 lab=tail}
+C {lab_pin.sym} 1280 290 0 1 {name=l31 lab=sense}
 C {lab_pin.sym} 1280 260 0 1 {name=l32 lab=tail}
 T {pair} 1330 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=0.5u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l33 lab=mirror}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 20 550 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 20 520 0 1 {name=l36 lab=VSSA}
-T {load diode, 1 um fingers} 70 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=M4 l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 490 0 1 {name=l37 lab=amp}
-C {lab_pin.sym} 400 520 0 0 {name=l38 lab=mirror}
+T {wide diode, low Vgs keeps M1 saturated} 70 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=M4 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 490 0 1 {name=l37 lab=sense}
+C {lab_pin.sym} 400 520 0 0 {name=l38 lab=sense}
 C {lab_pin.sym} 440 550 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 440 520 0 1 {name=l40 lab=VSSA}
-T {2/3 of M3, trips below VREF} 490 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=M5 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 490 0 1 {name=l41 lab=ampb}
-C {lab_pin.sym} 820 520 0 0 {name=l42 lab=amp}
+T {wide diode, matches M3} 490 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=M5 l=0.5u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 490 0 1 {name=l41 lab=amp}
+C {lab_pin.sym} 820 520 0 0 {name=l42 lab=sense}
 C {lab_pin.sym} 860 550 0 1 {name=l43 lab=VSSA}
 C {lab_pin.sym} 860 520 0 1 {name=l44 lab=VSSA}
-T {gain stage, M4 density at 6 uA} 910 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 520 0 0 {name=M6 l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 550 0 1 {name=l45 lab=ampb}
-C {lab_pin.sym} 1240 520 0 0 {name=l46 lab=lbias}
-C {lab_pin.sym} 1280 490 0 1 {name=l47 lab=VDDA}
-C {lab_pin.sym} 1280 520 0 1 {name=l48 lab=VDDA}
-T {6 uA load, fast recovery} 1330 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MB7 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l49 lab=lbias}
-C {lab_pin.sym} -20 780 0 0 {name=l50 lab=nbias}
-C {lab_pin.sym} 20 810 0 1 {name=l51 lab=VSSA}
-C {lab_pin.sym} 20 780 0 1 {name=l52 lab=VSSA}
-T {2 uA to load diode} 70 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 780 0 0 {name=MB6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 810 0 1 {name=l53 lab=lbias}
-C {lab_pin.sym} 400 780 0 0 {name=l54 lab=lbias}
-C {lab_pin.sym} 440 750 0 1 {name=l55 lab=VDDA}
+T {3x M4, pulls amp down} 910 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=M6 l=0.5u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 490 0 1 {name=l45 lab=pgate}
+C {lab_pin.sym} 1240 520 0 0 {name=l46 lab=mirror}
+C {lab_pin.sym} 1280 550 0 1 {name=l47 lab=VSSA}
+C {lab_pin.sym} 1280 520 0 1 {name=l48 lab=VSSA}
+T {3x M3} 1330 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M7 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l49 lab=VDDA}
+C {lab_pin.sym} -20 780 0 0 {name=l50 lab=pgate}
+C {lab_pin.sym} 20 810 0 1 {name=l51 lab=pgate}
+C {lab_pin.sym} 20 780 0 1 {name=l52 lab=VDDA}
+T {PMOS mirror diode, up to 100 uA} 70 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 780 0 0 {name=M8 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 750 0 1 {name=l53 lab=VDDA}
+C {lab_pin.sym} 400 780 0 0 {name=l54 lab=pgate}
+C {lab_pin.sym} 440 810 0 1 {name=l55 lab=amp}
 C {lab_pin.sym} 440 780 0 1 {name=l56 lab=VDDA}
-T {load diode} 490 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:1 with M7, pulls amp up} 490 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 750 0 1 {name=l57 lab=OUT}
-C {lab_pin.sym} 820 780 0 0 {name=l58 lab=ampb}
+C {lab_pin.sym} 820 780 0 0 {name=l58 lab=amp}
 C {lab_pin.sym} 860 810 0 1 {name=l59 lab=VSSA}
 C {lab_pin.sym} 860 780 0 1 {name=l60 lab=VSSA}
-T {inverter into latch S} 910 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 780 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 810 0 1 {name=l61 lab=OUT}
-C {lab_pin.sym} 1240 780 0 0 {name=l62 lab=ampb}
-C {lab_pin.sym} 1280 750 0 1 {name=l63 lab=VDDA}
+T {inverter, weak NMOS} 910 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 780 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 750 0 1 {name=l61 lab=VDDA}
+C {lab_pin.sym} 1240 780 0 0 {name=l62 lab=amp}
+C {lab_pin.sym} 1280 810 0 1 {name=l63 lab=OUT}
 C {lab_pin.sym} 1280 780 0 1 {name=l64 lab=VDDA}
-T {inverter} 1330 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+T {strong PMOS raises the trip level} 1330 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 1010 0 1 {name=l65 lab=amp}
 C {lab_pin.sym} 0 1070 0 1 {name=l66 lab=VSSA}
 T {wire} 70 1080 0 0 0.2 0.2 {}
@@ -117,15 +117,25 @@ C {sg13g2_pr/cap_cpara.sym} 420 1040 0 0 {name=C2 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 420 1010 0 1 {name=l67 lab=tail}
 C {lab_pin.sym} 420 1070 0 1 {name=l68 lab=VSSA}
 T {wire} 490 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1040 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 840 1010 0 1 {name=l69 lab=ampb}
+C {sg13g2_pr/cap_cpara.sym} 840 1040 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 840 1010 0 1 {name=l69 lab=mirror}
 C {lab_pin.sym} 840 1070 0 1 {name=l70 lab=VSSA}
 T {wire} 910 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1260 1040 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1260 1010 0 1 {name=l71 lab=OUT}
+C {lab_pin.sym} 1260 1010 0 1 {name=l71 lab=sense}
 C {lab_pin.sym} 1260 1070 0 1 {name=l72 lab=VSSA}
 T {wire} 1330 1080 0 0 0.2 0.2 {}
-T {M4 is two thirds of M3, so the comparator trips 26 to 40 mV below INN and Q comes about 1 ns earlier at the slow corners.} -200 1340 0 0 0.25 0.25 {}
-T {The trip level and its spread are part of the ramp delay and must be taken from the ramp bench, not from VREF.} -200 1400 0 0 0.25 0.25 {}
-T {MD1 keeps tbias still when the tail node drops at reset, because a few mV there change the weak-inversion tail current} -200 1460 0 0 0.25 0.25 {}
-T {and the pair couples that change into RAMP in the next period. M6 has its own bias for the same reason.} -200 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 1 {name=l73 lab=pgate}
+C {lab_pin.sym} 0 1330 0 1 {name=l74 lab=VSSA}
+T {wire} 70 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 1300 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l75 lab=OUT}
+C {lab_pin.sym} 420 1330 0 1 {name=l76 lab=VSSA}
+T {wire} 490 1340 0 0 0.2 0.2 {}
+T {Both halves of the pair see diode loads, so no node ahead of amp can saturate. After RAMP is reset the whole tail} -200 1600 0 0 0.25 0.25 {}
+T {current reaches amp through M6 to M8 at once, and OUT falls 0.7 to 1.1 ns after RST rises.} -200 1660 0 0 0.25 0.25 {}
+T {Keep M3 and M4 wide. A higher diode voltage puts M1 in triode while RAMP is low, and the extra input charge} -200 1720 0 0 0.25 0.25 {}
+T {delays the crossing (0.16 ns at ss_hot with 4 um diodes). The pair area is held at 16 um2 for the same reason.} -200 1780 0 0 0.25 0.25 {}
+T {The trip is balanced, with no built-in offset. The noise bench probes amp, the only node that carries the whole} -200 1840 0 0 0.25 0.25 {}
+T {differential signal, since mirror and sense also carry the tail noise as common mode.} -200 1900 0 0 0.25 0.25 {}

@@ -18,6 +18,11 @@ The failures are listed in the table below, oldest first.
 | 7 | The next crossing came 110 to 170 ps late after a late predecessor | At reset the tail node drops about 0.4 V and kicks the weak-inversion tail bias through gate-drain capacitance | Separate bias for the gain-stage load and a decoupling capacitor on the tail bias. The memory fell to 36 to 54 ps between crossings 2.3 ns apart |
 | 8 | The steered cell's charge per run of ones reached -0.096 fC at ss_hot | A 1u/2u switch pair in weak inversion left about 25 fF on the common node, whose time constant of about 1 ns never settled for an isolated one | Switches of 0.5u/0.5u, within ±0.011 fC at RAMP = 0.2 V at every corner |
 | 9 | Edges of a mismatch sample at ss_cold were measured 5.4 ns apart, giving a span of -5381 ps | A latch set again after CLR, with RAMP held in reset, gave an edge early in the next period that the measurement took as that period's edge | An edge counts only after RAMP has risen through half of VREF in that period; a stray edge counts as a missing one |
+| 10 | In 2 of 30 mismatch samples at ss_cold a late edge was followed by a period with no edge | The first-stage output of the comparator was a high-impedance node that swung to 0.78 V. After the reset it needed 2.0 ns to come back, so OUT was still high when CLR fell and the latch set again | Diode loads on both halves of the input pair and 3x copies of both currents into one output node. Recovery is 0.7 to 1.1 ns and no sample loses an edge |
+| 11 | Narrow diode loads (2u/0.5u) made the ramp cross VREF 0.3 to 0.4 ns later | The RAMP-side input device fell into triode while RAMP was low, and its input capacitance rose to 68 to 100 fF | Diodes of 6u/0.5u keep the diode node at 0.35 to 0.43 V |
+| 12 | The comparator term of the noise bench read 83.5 ps at ss_hot | The probe sat on one diode node, which carries the tail's common-mode noise as if it were signal | The bench probes `amp`, the node that carries the whole difference |
+| 13 | The comparator's tail left saturation at ss_hot by 5.9 mV with both inputs at VREF | The new comparator draws about 32 µA through a 32u/0.5u tail | Tail and its bias diode widened twice at the same ratio. The row comp_tail_headroom holds it, with 10.6 mV at ss_hot |
+| 14 | The edge margin at ss_hot fell to 3.00 ns | The new comparator added input capacitance, and RAMP totalled 1.025 pF at tt (charge over voltage from a transfer run) against the plan's 1.00 pF | The MIM was cut from 0.92 to 0.88 pF (24.15 µm square), which the plan allows for. The margin is 3.77 ns at ss_hot |
 
 ## 2 Attempts at missed limits
 
@@ -27,8 +32,17 @@ Each attempt at a limit that is still missed is recorded in the table below.
 |---|---|---|---|---|
 | jitter | 1 | First cut: mirror units 1u/2u, comparator pair 16u/1u at about 12 µA a side | 17.95 ps (ss_cold) to 24.60 ps (ss_hot) against 15 ps. At ss_hot the comparator term is 21.3 ps and the current term 11.9 ps | noise bench in `signoff run`, schematic |
 | mismatch_edges | 1 | First cut, comparator of 1.86 ns delay at ss_cold | 1 missing edge in 2 of 30 samples at ss_cold, none at ss_hot | mc bench in `signoff run`, schematic |
+| mismatch_edges | 2 | Comparator with diode loads on both halves (failure 10) | no missing edge in 30 samples at ss_cold or at ss_hot, so the row is met | `signoff sim ... mc --samples 30`, schematic |
+| jitter | 2 | Comparator with diode loads on both halves, about 140 µA, and the MIM at 0.88 pF | 18.27 ps (ss_cold) to 27.18 ps (ss_hot). At ss_hot the comparator term is 24.4 ps and the current term 11.6 ps | `signoff sim ... noise`, schematic |
 
-The comparator, inverter and latch take 1.44 ns at tt and 1.86 ns at ss_cold against
-the plan's 1.0 ns. A clamp on the high-impedance node, a current-conveyor output and a
-hysteresis load were tried on the block bench and were slower or gave large offsets
-that moved with the corner. Tripling the tail current gained about 15%.
+The comparator, inverter and latch take 1.43 ns at tt and 1.82 ns at ss_cold against
+the plan's 1.0 ns. In the first cut a clamp on the high-impedance node, a
+current-conveyor output and a hysteresis load were tried on the block bench and were
+slower or gave large offsets that moved with the corner, and tripling the tail current
+gained about 15%. In the second, a tail of 48 or 64 µm cut the delay at ss_cold to 1.39
+or 1.20 ns but moved the crossing 0.13 to 0.21 ns later, and an early trip from unequal
+copies (0.83 ns at ss_cold) left the noise bench's operating point at a rail.
+
+The comparator term of the jitter row falls with a longer delay, since the bench
+integrates its input noise up to 1/(2 t_d). With equal mirrors in the first-cut
+comparator it was 13.5 ps at ss_hot, but the delay rose to 4.3 ns.
