@@ -13,12 +13,26 @@ C {ipin.sym} 160 -260 0 0 {name=p3 lab=VBP}
 C {ipin.sym} 320 -260 0 0 {name=p4 lab=INP}
 C {ipin.sym} 480 -260 0 0 {name=p5 lab=INN}
 C {opin.sym} 640 -260 0 0 {name=p6 lab=OUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=bias_source}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=nbias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
 T {VBP unit copy, 1 uA} 70 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -110 0 0 {name=RB1
+w=0.5e-6
+l=194.4e-6
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 20 -140 0 1 {name=l90 lab=VDDA}
+C {lab_pin.sym} 20 -80 0 1 {name=l91 lab=bias_source}
+T {100 kohm, as in the steered unit} 70 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 120 -60 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 120 -90 0 1 {name=l92 lab=bias_source}
+C {lab_pin.sym} 120 -30 0 1 {name=l93 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MB2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=nbias}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=nbias}

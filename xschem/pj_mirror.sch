@@ -5,33 +5,47 @@ V {}
 S {}
 E {}
 T {----------------------------------------------------------
-pj_mirror.sch  cascoded PMOS bias mirror and I_DC leg
-----------------------------------------------------------} -160 -620 0 0 0.4 0.4 {}
-C {iopin.sym} -120 -480 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -120 -440 0 0 {name=p2 lab=VSSA}
-C {ipin.sym} -120 -400 0 1 {name=p3 lab=IREF}
-C {opin.sym} -120 -360 0 0 {name=p4 lab=VBP}
-C {opin.sym} -120 -320 0 0 {name=p5 lab=VBC}
-C {opin.sym} -120 -280 0 0 {name=p6 lab=IDC}
-T {reference branch} 100 -500 0 0 0.3 0.3 {}
+pj_mirror.sch  degenerated cascode bias mirror and I_DC leg
+----------------------------------------------------------} -160 -780 0 0 0.4 0.4 {}
+C {iopin.sym} -120 -600 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -120 -560 0 0 {name=p2 lab=VSSA}
+C {ipin.sym} -120 -520 0 1 {name=p3 lab=IREF}
+C {opin.sym} -120 -480 0 0 {name=p4 lab=VBP}
+C {opin.sym} -120 -440 0 0 {name=p5 lab=VBC}
+C {opin.sym} -120 -400 0 0 {name=p6 lab=IDC}
+T {reference branch} 100 -660 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 180 -540 0 0 {name=R5
+w=1e-6
+l=39.1e-6
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1}
+N 180 -570 180 -590 {lab=VDDA}
+C {lab_pin.sym} 180 -590 0 1 {name=l1 sig_type=std_logic lab=VDDA}
+N 180 -510 180 -490 {lab=ref_source}
+C {lab_pin.sym} 180 -490 0 1 {name=l2 sig_type=std_logic lab=ref_source}
+T {10.2 kohm, 0.10 V at 10 uA: sets
+I_DC near 27.2 uA with R6} 20 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -380 0 0 {name=M1
-l=2u
-w=10u
+l=1u
+w=20u
 ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 180 -410 180 -430 {lab=VDDA}
-C {lab_pin.sym} 180 -430 0 1 {name=l1 sig_type=std_logic lab=VDDA}
+N 180 -410 180 -430 {lab=ref_source}
+C {lab_pin.sym} 180 -430 0 1 {name=l3 sig_type=std_logic lab=ref_source}
 N 180 -350 180 -330 {lab=ref_mid}
-C {lab_pin.sym} 180 -330 0 1 {name=l2 sig_type=std_logic lab=ref_mid}
+C {lab_pin.sym} 180 -330 0 1 {name=l4 sig_type=std_logic lab=ref_mid}
 N 140 -380 110 -380 {lab=VBP}
-C {lab_pin.sym} 110 -380 0 0 {name=l3 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 110 -380 0 0 {name=l5 sig_type=std_logic lab=VBP}
 N 180 -380 210 -380 {lab=VDDA}
-C {lab_pin.sym} 210 -380 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {diode: 10 units of 1u/2u,
-20 um2 for flicker noise} 20 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 210 -380 0 1 {name=l6 sig_type=std_logic lab=VDDA}
+T {diode: 10 units of 2u/1u,
+20 um2, Vov near 0.1 V} 20 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -200 0 0 {name=M2
 l=1u
 w=20u
@@ -41,16 +55,17 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 180 -230 180 -250 {lab=ref_mid}
-C {lab_pin.sym} 180 -250 0 1 {name=l5 sig_type=std_logic lab=ref_mid}
+C {lab_pin.sym} 180 -250 0 1 {name=l7 sig_type=std_logic lab=ref_mid}
 N 180 -170 180 -150 {lab=VBP}
-C {lab_pin.sym} 180 -150 0 1 {name=l6 sig_type=std_logic lab=VBP}
-N 140 -200 110 -200 {lab=VBC}
-C {lab_pin.sym} 110 -200 0 0 {name=l7 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 180 -150 0 1 {name=l8 sig_type=std_logic lab=VBP}
+N 140 -200 110 -200 {lab=cascode_bias}
+C {lab_pin.sym} 110 -200 0 0 {name=l9 sig_type=std_logic lab=cascode_bias}
 N 180 -200 210 -200 {lab=VDDA}
-C {lab_pin.sym} 210 -200 0 1 {name=l8 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 210 -200 0 1 {name=l10 sig_type=std_logic lab=VDDA}
 T {cascode: 10 units of 2u/1u,
-low Vov for headroom} 20 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 180 -20 0 0 {name=R1
+biased as M4} 20 -130 0 0 0.2 0.2 {}
+T {cascode bias chain} 100 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 180 100 0 0 {name=R1
 w=0.5e-6
 l=31e-6
 model=rppd
@@ -58,30 +73,58 @@ body=VSSA
 spiceprefix=X
 b=0
 m=1}
-N 180 -50 180 -70 {lab=VBP}
-C {lab_pin.sym} 180 -70 0 1 {name=l9 sig_type=std_logic lab=VBP}
-N 180 10 180 30 {lab=IREF}
-C {lab_pin.sym} 180 30 0 1 {name=l10 sig_type=std_logic lab=IREF}
-T {16 kohm at 10 uA: VBC sits 0.16 V
-below VBP, source V_SD 0.23 V} 40 50 0 0 0.2 0.2 {}
-T {I_DC leg} 560 -500 0 0 0.3 0.3 {}
+N 180 70 180 50 {lab=VBP}
+C {lab_pin.sym} 180 50 0 1 {name=l11 sig_type=std_logic lab=VBP}
+N 180 130 180 150 {lab=chain_tap}
+C {lab_pin.sym} 180 150 0 1 {name=l12 sig_type=std_logic lab=chain_tap}
+T {16 kohm: VBC sits 0.16 V
+below VBP for the steered cascode} 20 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 180 280 0 0 {name=R2
+w=0.5e-6
+l=19e-6
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1}
+N 180 250 180 230 {lab=chain_tap}
+C {lab_pin.sym} 180 230 0 1 {name=l13 sig_type=std_logic lab=chain_tap}
+N 180 310 180 330 {lab=IREF}
+C {lab_pin.sym} 180 330 0 1 {name=l14 sig_type=std_logic lab=IREF}
+T {10 kohm: another 0.10 V gives
+M1 and M3 margin in saturation} 20 350 0 0 0.2 0.2 {}
+T {I_DC leg} 560 -660 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 640 -540 0 0 {name=R6
+w=2e-6
+l=28.3e-6
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1}
+N 640 -570 640 -590 {lab=VDDA}
+C {lab_pin.sym} 640 -590 0 1 {name=l15 sig_type=std_logic lab=VDDA}
+N 640 -510 640 -490 {lab=out_source}
+C {lab_pin.sym} 640 -490 0 1 {name=l16 sig_type=std_logic lab=out_source}
+T {3.70 kohm, 1/27 of the unit R1
+in pj_steer: sets I_AC/I_DC} 480 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -380 0 0 {name=M3
-l=2u
-w=27u
+l=1u
+w=54u
 ng=27
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 640 -410 640 -430 {lab=VDDA}
-C {lab_pin.sym} 640 -430 0 1 {name=l11 sig_type=std_logic lab=VDDA}
+N 640 -410 640 -430 {lab=out_source}
+C {lab_pin.sym} 640 -430 0 1 {name=l17 sig_type=std_logic lab=out_source}
 N 640 -350 640 -330 {lab=out_mid}
-C {lab_pin.sym} 640 -330 0 1 {name=l12 sig_type=std_logic lab=out_mid}
+C {lab_pin.sym} 640 -330 0 1 {name=l18 sig_type=std_logic lab=out_mid}
 N 600 -380 570 -380 {lab=VBP}
-C {lab_pin.sym} 570 -380 0 0 {name=l13 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 570 -380 0 0 {name=l19 sig_type=std_logic lab=VBP}
 N 640 -380 670 -380 {lab=VDDA}
-C {lab_pin.sym} 670 -380 0 1 {name=l14 sig_type=std_logic lab=VDDA}
-T {I_DC source: 27 units of 1u/2u} 480 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 670 -380 0 1 {name=l20 sig_type=std_logic lab=VDDA}
+T {I_DC source: 27 units of 2u/1u} 480 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -200 0 0 {name=M4
 l=1u
 w=54u
@@ -91,16 +134,17 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 640 -230 640 -250 {lab=out_mid}
-C {lab_pin.sym} 640 -250 0 1 {name=l15 sig_type=std_logic lab=out_mid}
+C {lab_pin.sym} 640 -250 0 1 {name=l21 sig_type=std_logic lab=out_mid}
 N 640 -170 640 -150 {lab=IDC}
-C {lab_pin.sym} 640 -150 0 1 {name=l16 sig_type=std_logic lab=IDC}
-N 600 -200 570 -200 {lab=VBC}
-C {lab_pin.sym} 570 -200 0 0 {name=l17 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 640 -150 0 1 {name=l22 sig_type=std_logic lab=IDC}
+N 600 -200 570 -200 {lab=cascode_bias}
+C {lab_pin.sym} 570 -200 0 0 {name=l23 sig_type=std_logic lab=cascode_bias}
 N 640 -200 670 -200 {lab=VDDA}
-C {lab_pin.sym} 670 -200 0 1 {name=l18 sig_type=std_logic lab=VDDA}
-T {cascode: 27 units of 2u/1u} 480 -130 0 0 0.2 0.2 {}
-T {cascode bias filter} 1000 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1080 -380 0 0 {name=R2
+C {lab_pin.sym} 670 -200 0 1 {name=l24 sig_type=std_logic lab=VDDA}
+T {cascode: 27 units of 2u/1u,
+small drain on RAMP} 480 -130 0 0 0.2 0.2 {}
+T {bias filters} 1000 -660 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1080 -540 0 0 {name=R3
 w=0.5e-6
 l=19e-6
 model=rppd
@@ -108,65 +152,126 @@ body=VSSA
 spiceprefix=X
 b=0
 m=1}
-N 1080 -410 1080 -430 {lab=IREF}
-C {lab_pin.sym} 1080 -430 0 1 {name=l19 sig_type=std_logic lab=IREF}
-N 1080 -350 1080 -330 {lab=VBC}
-C {lab_pin.sym} 1080 -330 0 1 {name=l20 sig_type=std_logic lab=VBC}
-T {10 kohm: with C2 keeps the
-IREF pin off the cascode gates} 940 -310 0 0 0.2 0.2 {}
-T {decoupling} 1000 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 -100 0 0 {name=C1
+N 1080 -570 1080 -590 {lab=IREF}
+C {lab_pin.sym} 1080 -590 0 1 {name=l25 sig_type=std_logic lab=IREF}
+N 1080 -510 1080 -490 {lab=cascode_bias}
+C {lab_pin.sym} 1080 -490 0 1 {name=l26 sig_type=std_logic lab=cascode_bias}
+C {sg13g2_pr/rppd.sym} 1340 -540 0 0 {name=R4
+w=0.5e-6
+l=19e-6
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1}
+N 1340 -570 1340 -590 {lab=chain_tap}
+C {lab_pin.sym} 1340 -590 0 1 {name=l27 sig_type=std_logic lab=chain_tap}
+N 1340 -510 1340 -490 {lab=VBC}
+C {lab_pin.sym} 1340 -490 0 1 {name=l28 sig_type=std_logic lab=VBC}
+T {10 kohm each: with C2, C3 keep
+the IREF pin off the cascode gates} 940 -470 0 0 0.2 0.2 {}
+T {decoupling} 1000 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 -240 0 0 {name=C1
 model=cap_cmim
 w=14.0e-6
 l=14.0e-6
 m=1
 spiceprefix=X}
-N 1080 -130 1080 -150 {lab=VBP}
-C {lab_pin.sym} 1080 -150 0 1 {name=l21 sig_type=std_logic lab=VBP}
-N 1080 -70 1080 -50 {lab=VDDA}
-C {lab_pin.sym} 1080 -50 0 1 {name=l22 sig_type=std_logic lab=VDDA}
-T {0.3 pF: kickback from the
-switches and comparator tail} 940 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1340 -100 0 0 {name=C2
+N 1080 -270 1080 -290 {lab=VBP}
+C {lab_pin.sym} 1080 -290 0 1 {name=l29 sig_type=std_logic lab=VBP}
+N 1080 -210 1080 -190 {lab=VDDA}
+C {lab_pin.sym} 1080 -190 0 1 {name=l30 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/cap_cmim.sym} 1340 -240 0 0 {name=C2
 model=cap_cmim
 w=14.0e-6
 l=14.0e-6
 m=1
 spiceprefix=X}
-N 1340 -130 1340 -150 {lab=VBC}
-C {lab_pin.sym} 1340 -150 0 1 {name=l23 sig_type=std_logic lab=VBC}
-N 1340 -70 1340 -50 {lab=VDDA}
-C {lab_pin.sym} 1340 -50 0 1 {name=l24 sig_type=std_logic lab=VDDA}
-T {0.3 pF, as C1} 1200 -30 0 0 0.2 0.2 {}
-T {wire loads} 100 160 0 0 0.3 0.3 {}
-T {estimated routing, 1 to 3 fF} 100 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 180 300 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-N 180 270 180 250 {lab=VBP}
-C {lab_pin.sym} 180 250 0 1 {name=l25 sig_type=std_logic lab=VBP}
-N 180 330 180 350 {lab=VSSA}
-C {lab_pin.sym} 180 350 0 1 {name=l26 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 360 300 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-N 360 270 360 250 {lab=VBC}
-C {lab_pin.sym} 360 250 0 1 {name=l27 sig_type=std_logic lab=VBC}
-N 360 330 360 350 {lab=VSSA}
-C {lab_pin.sym} 360 350 0 1 {name=l28 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 540 300 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-N 540 270 540 250 {lab=IDC}
-C {lab_pin.sym} 540 250 0 1 {name=l29 sig_type=std_logic lab=IDC}
-N 540 330 540 350 {lab=VSSA}
-C {lab_pin.sym} 540 350 0 1 {name=l30 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 720 300 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-N 720 270 720 250 {lab=IREF}
-C {lab_pin.sym} 720 250 0 1 {name=l31 sig_type=std_logic lab=IREF}
-N 720 330 720 350 {lab=VSSA}
-C {lab_pin.sym} 720 350 0 1 {name=l32 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 900 300 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-N 900 270 900 250 {lab=ref_mid}
-C {lab_pin.sym} 900 250 0 1 {name=l33 sig_type=std_logic lab=ref_mid}
-N 900 330 900 350 {lab=VSSA}
-C {lab_pin.sym} 900 350 0 1 {name=l34 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1080 300 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-N 1080 270 1080 250 {lab=out_mid}
-C {lab_pin.sym} 1080 250 0 1 {name=l35 sig_type=std_logic lab=out_mid}
-N 1080 330 1080 350 {lab=VSSA}
-C {lab_pin.sym} 1080 350 0 1 {name=l36 sig_type=std_logic lab=VSSA}
+N 1340 -270 1340 -290 {lab=VBC}
+C {lab_pin.sym} 1340 -290 0 1 {name=l31 sig_type=std_logic lab=VBC}
+N 1340 -210 1340 -190 {lab=VDDA}
+C {lab_pin.sym} 1340 -190 0 1 {name=l32 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/cap_cmim.sym} 1600 -240 0 0 {name=C3
+model=cap_cmim
+w=14.0e-6
+l=14.0e-6
+m=1
+spiceprefix=X}
+N 1600 -270 1600 -290 {lab=cascode_bias}
+C {lab_pin.sym} 1600 -290 0 1 {name=l33 sig_type=std_logic lab=cascode_bias}
+N 1600 -210 1600 -190 {lab=VDDA}
+C {lab_pin.sym} 1600 -190 0 1 {name=l34 sig_type=std_logic lab=VDDA}
+T {0.3 pF each: kickback from the
+switches and comparator tail} 940 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -40 0 0 {name=M5
+l=2u
+w=200u
+ng=20
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1080 -70 1080 -90 {lab=VDDA}
+C {lab_pin.sym} 1080 -90 0 1 {name=l35 sig_type=std_logic lab=VDDA}
+N 1080 -10 1080 10 {lab=VDDA}
+C {lab_pin.sym} 1080 10 0 1 {name=l36 sig_type=std_logic lab=VDDA}
+N 1040 -40 1010 -40 {lab=VBP}
+C {lab_pin.sym} 1010 -40 0 0 {name=l37 sig_type=std_logic lab=VBP}
+N 1080 -40 1110 -40 {lab=VDDA}
+C {lab_pin.sym} 1110 -40 0 1 {name=l38 sig_type=std_logic lab=VDDA}
+T {MOS decoupling, 4.5 pF: the diode's
+noise on VBP is filtered near 2 MHz.
+Short 2 um fingers keep the channel
+noise of M5 itself off VBP.} 940 30 0 0 0.2 0.2 {}
+T {wire loads} 100 460 0 0 0.3 0.3 {}
+T {estimated routing, 1 to 3 fF} 100 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 180 600 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+N 180 570 180 550 {lab=VBP}
+C {lab_pin.sym} 180 550 0 1 {name=l39 sig_type=std_logic lab=VBP}
+N 180 630 180 650 {lab=VSSA}
+C {lab_pin.sym} 180 650 0 1 {name=l40 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 360 600 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+N 360 570 360 550 {lab=VBC}
+C {lab_pin.sym} 360 550 0 1 {name=l41 sig_type=std_logic lab=VBC}
+N 360 630 360 650 {lab=VSSA}
+C {lab_pin.sym} 360 650 0 1 {name=l42 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 540 600 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+N 540 570 540 550 {lab=IDC}
+C {lab_pin.sym} 540 550 0 1 {name=l43 sig_type=std_logic lab=IDC}
+N 540 630 540 650 {lab=VSSA}
+C {lab_pin.sym} 540 650 0 1 {name=l44 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 720 600 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+N 720 570 720 550 {lab=IREF}
+C {lab_pin.sym} 720 550 0 1 {name=l45 sig_type=std_logic lab=IREF}
+N 720 630 720 650 {lab=VSSA}
+C {lab_pin.sym} 720 650 0 1 {name=l46 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+N 900 570 900 550 {lab=ref_mid}
+C {lab_pin.sym} 900 550 0 1 {name=l47 sig_type=std_logic lab=ref_mid}
+N 900 630 900 650 {lab=VSSA}
+C {lab_pin.sym} 900 650 0 1 {name=l48 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1080 600 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+N 1080 570 1080 550 {lab=out_mid}
+C {lab_pin.sym} 1080 550 0 1 {name=l49 sig_type=std_logic lab=out_mid}
+N 1080 630 1080 650 {lab=VSSA}
+C {lab_pin.sym} 1080 650 0 1 {name=l50 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1260 600 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+N 1260 570 1260 550 {lab=cascode_bias}
+C {lab_pin.sym} 1260 550 0 1 {name=l51 sig_type=std_logic lab=cascode_bias}
+N 1260 630 1260 650 {lab=VSSA}
+C {lab_pin.sym} 1260 650 0 1 {name=l52 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1440 600 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
+N 1440 570 1440 550 {lab=chain_tap}
+C {lab_pin.sym} 1440 550 0 1 {name=l53 sig_type=std_logic lab=chain_tap}
+N 1440 630 1440 650 {lab=VSSA}
+C {lab_pin.sym} 1440 650 0 1 {name=l54 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1620 600 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
+N 1620 570 1620 550 {lab=ref_source}
+C {lab_pin.sym} 1620 550 0 1 {name=l55 sig_type=std_logic lab=ref_source}
+N 1620 630 1620 650 {lab=VSSA}
+C {lab_pin.sym} 1620 650 0 1 {name=l56 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=C13 model=cparasitic C=1f spiceprefix=X}
+N 1800 570 1800 550 {lab=out_source}
+C {lab_pin.sym} 1800 550 0 1 {name=l57 sig_type=std_logic lab=out_source}
+N 1800 630 1800 650 {lab=VSSA}
+C {lab_pin.sym} 1800 650 0 1 {name=l58 sig_type=std_logic lab=VSSA}

@@ -6,7 +6,23 @@ S {}
 E {}
 T {----------------------------------------------------------
 pj_steer.sch  steered unit current cell
-----------------------------------------------------------} -160 -620 0 0 0.4 0.4 {}
+----------------------------------------------------------} -160 -900 0 0 0.4 0.4 {}
+T {degeneration} 100 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 180 -640 0 0 {name=R1
+w=0.5e-6
+l=194.4e-6
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1}
+N 180 -670 180 -690 {lab=VDDA}
+C {lab_pin.sym} 180 -690 0 1 {name=l65 sig_type=std_logic lab=VDDA}
+N 180 -610 180 -590 {lab=unit_source}
+C {lab_pin.sym} 180 -590 0 1 {name=l66 sig_type=std_logic lab=unit_source}
+T {100 kohm, 0.10 V at 1 uA, 27 times
+R6 of pj_mirror. It cuts the unit's
+thermal noise and its V_T mismatch.} 240 -660 0 0 0.2 0.2 {}
 C {iopin.sym} -120 -480 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -120 -440 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -120 -400 0 1 {name=p3 lab=VBP}
@@ -15,25 +31,25 @@ C {ipin.sym} -120 -320 0 1 {name=p5 lab=STEER}
 C {opin.sym} -120 -280 0 0 {name=p6 lab=RAMP}
 T {unit source} 100 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -380 0 0 {name=M1
-l=2u
-w=1u
+l=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 180 -410 180 -430 {lab=VDDA}
-C {lab_pin.sym} 180 -430 0 1 {name=l1 sig_type=std_logic lab=VDDA}
+N 180 -410 180 -430 {lab=unit_source}
+C {lab_pin.sym} 180 -430 0 1 {name=l1 sig_type=std_logic lab=unit_source}
 N 180 -350 180 -330 {lab=mid}
 C {lab_pin.sym} 180 -330 0 1 {name=l2 sig_type=std_logic lab=mid}
 N 140 -380 110 -380 {lab=VBP}
 C {lab_pin.sym} 110 -380 0 0 {name=l3 sig_type=std_logic lab=VBP}
 N 180 -380 210 -380 {lab=VDDA}
 C {lab_pin.sym} 210 -380 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {unit: 1u/2u, 2 um2, Vov 0.19 V,
+T {unit: 2u/1u, 2 um2, Vov near 0.1 V,
 same as the mirror unit} 20 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -200 0 0 {name=M2
-l=1u
+l=0.5u
 w=2u
 ng=1
 m=1
@@ -48,8 +64,9 @@ N 140 -200 110 -200 {lab=VBC}
 C {lab_pin.sym} 110 -200 0 0 {name=l7 sig_type=std_logic lab=VBC}
 N 180 -200 210 -200 {lab=VDDA}
 C {lab_pin.sym} 210 -200 0 1 {name=l8 sig_type=std_logic lab=VDDA}
-T {cascode: 2u/1u, same as
-the mirror cascode unit} 20 -130 0 0 0.2 0.2 {}
+T {cascode: 2u/0.5u for a low V_SD.
+A wider cascode loads the common node
+and doubled the charge per run.} 20 -130 0 0 0.2 0.2 {}
 T {switch pair} 520 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -380 0 0 {name=M3
 l=0.5u
@@ -275,3 +292,8 @@ N 1080 590 1080 570 {lab=gate_dump}
 C {lab_pin.sym} 1080 570 0 1 {name=l63 sig_type=std_logic lab=gate_dump}
 N 1080 650 1080 670 {lab=VSSA}
 C {lab_pin.sym} 1080 670 0 1 {name=l64 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1260 620 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+N 1260 590 1260 570 {lab=unit_source}
+C {lab_pin.sym} 1260 570 0 1 {name=l67 sig_type=std_logic lab=unit_source}
+N 1260 650 1260 670 {lab=VSSA}
+C {lab_pin.sym} 1260 670 0 1 {name=l68 sig_type=std_logic lab=VSSA}
