@@ -7,6 +7,7 @@ import dataclasses
 
 import numpy as np
 
+from . import words
 from .waves import MeasurementError, crossings, value_at
 
 SLOT = 2.5e-9
@@ -94,6 +95,15 @@ def pair(periods, words):
                                    f"asks for {wanted}, so the record and its words are not aligned")
         pairs.append((index, mode, word, period))
     return pairs
+
+
+def bench_periods(record, vdd, vddd, vref, bench, first, count):
+    """The periods of a bench's record, and the pairs of its words first to first + count - 1."""
+    periods = cut(record, vdd, vddd, vref)
+    pairs = [found for found in pair(periods, words.words(bench)) if first <= found[0] < first + count]
+    if len(pairs) < count:
+        raise MeasurementError(f"the record holds {len(pairs)} of the {count} periods of words {first} on")
+    return periods, pairs
 
 
 def pattern_count(word):

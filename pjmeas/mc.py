@@ -5,7 +5,7 @@
 
 import numpy as np
 
-from . import bench, edges, words
+from . import bench, edges
 from .waves import MeasurementError, figure
 
 SETTLING = 1
@@ -13,10 +13,7 @@ PATTERN_PERIODS = 6
 
 
 def measure(record, vdd, vddd, vref):
-    periods = edges.cut(record, vdd, vddd, vref)
-    pairs = [pair for pair in edges.pair(periods, words.words("mc")) if SETTLING <= pair[0] < SETTLING + PATTERN_PERIODS]
-    if len(pairs) < PATTERN_PERIODS:
-        raise MeasurementError(f"the record holds {len(pairs)} of the {PATTERN_PERIODS} pattern periods")
+    periods, pairs = edges.bench_periods(record, vdd, vddd, vref, "mc", SETTLING, PATTERN_PERIODS)
     delays = {0b0000: [], 0b1111: []}
     for _, mode, word, period in pairs:
         if mode != 1 or word & 0xF not in delays:

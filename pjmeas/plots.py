@@ -15,7 +15,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import edges, sine, words  # noqa: E402
+from . import edges, sine  # noqa: E402
 from .waves import MeasurementError, read  # noqa: E402
 
 CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_hot": 1.32}
@@ -49,8 +49,7 @@ def transfer_plot(run, out):
 
 def tone_plot(run, out):
     record = read(run / "spec" / "sine" / "tt" / "sine.dat")
-    periods = edges.cut(record, CORNERS["tt"], CORNERS["tt"], 0.4)
-    pairs = [pair for pair in edges.pair(periods, words.words("sine")) if sine.SETTLING <= pair[0] < sine.SETTLING + sine.TONE_PERIODS]
+    _, pairs = edges.bench_periods(record, CORNERS["tt"], CORNERS["tt"], 0.4, "sine", sine.SETTLING, sine.TONE_PERIODS)
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     axes.plot([index - sine.SETTLING for index, *_ in pairs],
               [period.delay * 1e9 if period.delay else float("nan") for *_, period in pairs], ".-", ms=4)

@@ -5,7 +5,7 @@
 
 import numpy as np
 
-from . import bench, edges, words
+from . import bench, edges
 from .waves import MeasurementError, average, figure
 
 SETTLING = 1
@@ -31,10 +31,7 @@ def supply_power(record, start, stop):
 
 
 def measure(record, vdd, vddd, vref):
-    periods = edges.cut(record, vdd, vddd, vref)
-    pairs = [pair for pair in edges.pair(periods, words.words("sine")) if SETTLING <= pair[0] < SETTLING + TONE_PERIODS]
-    if len(pairs) < TONE_PERIODS:
-        raise MeasurementError(f"the record holds {len(pairs)} of the {TONE_PERIODS} tone periods")
+    periods, pairs = edges.bench_periods(record, vdd, vddd, vref, "sine", SETTLING, TONE_PERIODS)
     tone_periods = [period for *_, period in pairs]
     measured = [(index, period.delay) for index, _, _, period in pairs if period.delay is not None]
     phases = [2 * np.pi * (index - SETTLING) / TONE_PERIODS for index, _ in measured]

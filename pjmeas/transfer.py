@@ -5,7 +5,7 @@
 
 import numpy as np
 
-from . import bench, edges, words
+from . import bench, edges
 from .waves import MeasurementError, crossings, figure
 
 SETTLING = 3
@@ -64,10 +64,7 @@ def ramp_timing(record, periods, vdd, vref):
 
 
 def measure(record, vdd, vddd, vref):
-    periods = edges.cut(record, vdd, vddd, vref)
-    pairs = [pair for pair in edges.pair(periods, words.words("transfer")) if SETTLING <= pair[0] < SETTLING + PATTERNS]
-    if len(pairs) < PATTERNS:
-        raise MeasurementError(f"the record holds {len(pairs)} of the {PATTERNS} pattern periods")
+    periods, pairs = edges.bench_periods(record, vdd, vddd, vref, "transfer", SETTLING, PATTERNS)
     delays = pattern_delays(pairs)
     timing = ramp_timing(record, [period for *_, period in pairs], vdd, vref)
 

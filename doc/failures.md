@@ -23,6 +23,9 @@ The failures are listed in the table below, oldest first.
 | 12 | The comparator term of the noise bench read 83.5 ps at ss_hot | The probe sat on one diode node, which carries the tail's common-mode noise as if it were signal | The bench probes `amp`, the node that carries the whole difference |
 | 13 | The comparator's tail left saturation at ss_hot by 5.9 mV with both inputs at VREF | The new comparator draws about 32 µA through a 32u/0.5u tail | Tail and its bias diode widened twice at the same ratio. The row comp_tail_headroom holds it, with 10.6 mV at ss_hot |
 | 14 | The edge margin at ss_hot fell to 3.00 ns | The new comparator added input capacitance, and RAMP totalled 1.025 pF at tt (charge over voltage from a transfer run) against the plan's 1.00 pF | The MIM was cut from 0.92 to 0.88 pF (24.15 µm square), which the plan allows for. The margin is 3.77 ns at ss_hot |
+| 15 | The noise of the currents into RAMP was 11.9 ps at ss_hot against its 8 ps share | The budget left out the diode's noise, which the mirror copies 2.7 times into I_DC. The I_DC source also sat at the edge of saturation, so its cascode and the bias resistors added noise | Units of 2u/1u with about 0.1 V across an rppd source resistor (100 kΩ for a unit, 3.7 kΩ for the 27-unit leg), a split cascode bias and a 4.5 pF MOS capacitor on VBP. The term is 5.9 to 7.1 ps |
+| 16 | A wide steered cascode doubled the charge per run of ones | It loads the common node of the switch pair | The steered cascode stays at 2u/0.5u |
+| 17 | The comparator's bias current would have followed the resistor corner | Its copy of the unit had no source resistor once the mirror's units had one | The copy is the same unit with the same 100 kΩ resistor |
 
 ## 2 Attempts at missed limits
 
@@ -33,7 +36,7 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | jitter | 1 | First cut: mirror units 1u/2u, comparator pair 16u/1u at about 12 µA a side | 17.95 ps (ss_cold) to 24.60 ps (ss_hot) against 15 ps. At ss_hot the comparator term is 21.3 ps and the current term 11.9 ps | noise bench in `signoff run`, schematic |
 | mismatch_edges | 1 | First cut, comparator of 1.86 ns delay at ss_cold | 1 missing edge in 2 of 30 samples at ss_cold, none at ss_hot | mc bench in `signoff run`, schematic |
 | mismatch_edges | 2 | Comparator with diode loads on both halves (failure 10) | no missing edge in 30 samples at ss_cold or at ss_hot, so the row is met | `signoff sim ... mc --samples 30`, schematic |
-| jitter | 2 | Comparator with diode loads on both halves, about 140 µA, and the MIM at 0.88 pF | 18.27 ps (ss_cold) to 27.18 ps (ss_hot). At ss_hot the comparator term is 24.4 ps and the current term 11.6 ps | `signoff sim ... noise`, schematic |
+| jitter | 2 | Comparator with diode loads on both halves, about 140 µA, MIM at 0.88 pF, and mirror units with source resistors and a filtered VBP | 15.32 ps (ss_cold) to 24.94 ps (ss_hot). At ss_hot the comparator term is 23.7 ps and the current term 7.1 ps | `signoff sim ... noise`, schematic |
 
 The comparator, inverter and latch take 1.43 ns at tt and 1.82 ns at ss_cold against
 the plan's 1.0 ns. In the first cut a clamp on the high-impedance node, a
