@@ -160,12 +160,16 @@ The cases in the table below were found while building the first cut.
      - Near either end the dither is shifted right until it fits, and is zero at the
        ends. ``make rtl-test`` holds JW = -512 to exactly no ones.
    * - B2
-     - In the transfer bench the first one of a period is worth more than the others:
-       at tt the step from no ones to one is 116 ps, the next three 92, 91 and 84 ps.
-       Patterns of equal count agree within 3 ps whatever their predecessor, so it is
-       not memory of the previous period. Its cause is not found yet.
-     - Monotonic is met at every corner (least step 63 ps at ss_hot). The model must
-       carry this error, because it falls on the harmonics. Listed with the model.
+     - The steps of the transfer are not equal. At tt, with the present cells, they fall
+       from about 110 ps (no ones to one) to 70 ps (three ones to four), and a single
+       one is worth 104 ps in slot 0 but 117 ps in slot 3. Patterns of equal count agree
+       within 3 ps whatever their predecessor, so it is not memory of the previous
+       period. A likely cause is the steered cell's kick on VBP, which the I_DC leg
+       shares and whose 4.5 pF filter holds a disturbance for tens of nanoseconds, so an
+       early one is integrated longer. This is not yet shown.
+     - Monotonic is met at every corner (least step 62 ps at ss_cold). The error falls
+       on the harmonics, so the model must carry it and the harmonic row will judge it.
+       Listed with the model in ``signoff/pending``.
    * - B3
      - A mismatch sample at ss_cold whose crossing comes about 18.2 ns into the
        period loses its next edge: the comparator needs 2.1 ns to recover after the
