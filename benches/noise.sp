@@ -24,7 +24,7 @@ xramp_reset   ramp_reset vdda 0 pj_ramp
 xcomp_reset   vdda 0 vbp_reset ramp_reset vref_reset set_reset pj_comp
 vvref_reset   vref_reset 0 dc 0.4 ac 1
 
-* comparator balanced at VREF
+* comparator at its own trip point, found by a sweep below
 iiref_comp iref_comp 0 10u
 xmirror_comp vdda 0 iref_comp vbp_comp vbc_comp idc_comp pj_mirror
 vidc_comp    idc_comp 0 0.2
@@ -64,6 +64,11 @@ noise v(ramp_reset) vvref_reset dec 20 1e4 1e10
 setplot noise3
 wrdata noise_reset.dat onoise_spectrum
 
+* The comparator trips below VREF, so its noise is taken where SET crosses half the supply.
+dc vinp 0.30 0.45 0.0005
+let excess = v(set_comp) - v(vdda) / 2
+meas dc trip_volts when excess=0 rise=1
+alter vinp dc = trip_volts
 noise v(xcomp.amp) vinp dec 20 1e4 1e10
 setplot noise5
 wrdata noise_comp.dat inoise_spectrum

@@ -178,3 +178,59 @@ The cases in the table below were found while building the first cut.
        0.7 to 1.1 ns, and no sample loses an edge at ss_cold or ss_hot (row
        mismatch_edges). The measurement counts a stray edge as missing, which
        ``tests/test_sine_mc.py`` covers.
+
+5 Review of the changes
+=======================
+
+The comparator's new first stage, the mirror's source resistors and the 0.88 pF MIM
+changed the plan's headroom and noise tables, so the as-built schematics were reviewed
+again by a reviewer who had no part in them, by arithmetic and short block runs. The
+findings are listed in the table below with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 48
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix, and the test or run that covers it
+   * - C1
+     - The comparator's white input noise is 31 nV/√Hz at ss_hot. The pair makes only
+       13.8 nV/√Hz of it, because the NMOS diode loads have more gm than the pair and the
+       3x copies add their own. Over 1/(2·t_d) this alone gives 23 to 27 ps.
+     - blocks jitter
+     - Recorded as attempt 3 on the jitter row in ``doc/failures.md``. The noise bench
+       prints the comparator term at all four corners.
+   * - C2
+     - The comparator trips 17 to 29 mV below VREF, so the noise bench, which biased its
+       input at VREF, took the noise away from the real trip point.
+     - minor
+     - The noise bench sweeps the input, finds where SET crosses half the supply
+       (``trip_volts``) and takes the noise there. The comparator term moved by less
+       than 0.1 ps. The delay t_d is still taken from the VREF crossing, which is shorter
+       than from the trip and so gives the wider band.
+   * - C3
+     - IREF sits between 0.16 V (ss_cold) and 0.64 V (ff_hot), which a real current sink
+       must accept. Every bench feeds IREF from an ideal sink.
+     - minor
+     - The compliance is stated in the README. A run with a transistor sink is listed in
+       ``signoff/pending``.
+   * - C4
+     - At the trip the tail keeps 25 to 29 mV beyond its saturation voltage at the slow
+       corners, which reaches zero for VREF near 0.43 V.
+     - minor
+     - VREF of at most 0.42 V is stated in the README. The headroom rows bias the
+       comparator at VREF, a stricter point than the trip.
+   * - C5
+     - VBP carries about 4.8 pF behind a degenerated diode, a time constant of about
+       65 ns, so from power-up I_DC is right only after about 0.5 µs. The benches start
+       from an operating point, and a silent transient fallback would leave the bias
+       unsettled.
+     - minor
+     - Every measurement fails a run whose operating point needed the transient
+       fallback (``pjmeas/bench.py``, with tests). A power-up run is listed in
+       ``signoff/pending``.
+
+The reviewer found the headroom of every current-source stack, the charging current,
+the current noise term, the reset switch and the timing sound at the corners.

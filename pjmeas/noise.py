@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import waves
+from . import bench, waves
 from .waves import MeasurementError, crossings, figure
 
 BAND = (1e4, 1e10)
@@ -98,6 +98,7 @@ def ramp_figures(record, vdd, vref):
 def terms(folder, vdd, temperature):
     """Each jitter term in seconds rms, with the ramp figures that scale them."""
     folder = Path(folder)
+    bench.check_log(folder / "run.log")
     ramp = waves.read(folder / "noise_ramp.dat")
     length, slope, delay = ramp_figures(ramp, vdd, float(np.median(ramp["vref"])))
     current = waves.read(folder / "noise_current.dat", "frequency")

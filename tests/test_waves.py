@@ -43,6 +43,7 @@ def test_missing_vector_fails():
 
 
 def test_bench_exits_one_on_a_bad_record(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     (tmp_path / "transfer.dat").write_text("time clk\n0 0\n1e-9 x\n2e-9 1\n")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
@@ -51,7 +52,22 @@ def test_bench_exits_one_on_a_bad_record(tmp_path, monkeypatch, capsys):
 
 
 def test_bench_needs_its_supply_setting(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     synthetic.write(tmp_path / "transfer.dat", synthetic.record([(0,) * 8] * 3, [None, 14e-9, 14e-9]))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     assert bench.run("transfer", transfer.measure, tmp_path) == 1
+
+
+@pytest.mark.parametrize("log, message", [
+    (None, "missing"),
+    ("Note: Transient op started\nNote: Transient op finished successfully\n", "transient fallback"),
+])
+def test_bench_refuses_a_run_without_a_settled_operating_point(tmp_path, monkeypatch, capsys, log, message):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    synthetic.write(tmp_path / "transfer.dat", synthetic.record([(0,) * 8] * 3, [None, 14e-9, 14e-9]))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert bench.run("transfer", transfer.measure, tmp_path) == 1
+    assert message in capsys.readouterr().err
