@@ -87,7 +87,9 @@ The findings of the first review are listed in the table below, most serious fir
      - blocks monotonic at ss_cold
      - Comparator, inverter and latch together at most 1.0 ns at ss_cold, so the
        reset gets at least 2.7 ns.
-     - Transfer bench at ss_cold, which prints ``comp_delay_ns``.
+     - Transfer bench at ss_cold, which prints ``comp_delay_ns``. The 1.0 ns is not
+       met (1.93 ns at ss_cold, listed in ``signoff/pending``), but the reset still gets
+       at least 2.3 ns, and monotonic and edge_margin are met at every corner.
    * - 9
      - A capacitance limit of 1.14 pF left 2.59 ns of margin with I_DC 3% low.
      - minor
@@ -97,8 +99,11 @@ The findings of the first review are listed in the table below, most serious fir
      - The comparator's headroom used the long-channel threshold for a 0.5 µm
        device and showed no margin.
      - minor
-     - Input pair L of at least 1 µm.
-     - Block run of pj_comp at ss_cold, 1.08 V, -40 C (section 4).
+     - Input pair L of at least 1 µm. This fix was later given up: the pair is
+       64u/0.25u, because no pair of 1 µm length met the jitter row (section 5).
+     - Rows comp_tail_headroom and comp_pair_headroom of the headroom bench at all four
+       corners: the tail keeps 90 mV beyond its saturation voltage at ss_cold with both
+       inputs at VREF, the RAMP-side input device 257 mV or more.
 
 3 Cases of the second review
 ============================
@@ -122,8 +127,8 @@ block simulation that shows it, where the part exists.
        weak-inversion diode, and the pair (16 µm × 1 µm) adds about 22 to 36 fF to
        RAMP.
      - Rows comp_tail_headroom and comp_pair_headroom of the headroom bench, at all
-       four corners: the tail keeps 13 mV beyond its saturation voltage at ss_hot and
-       19 mV at ss_cold, the RAMP-side input device at least 337 mV.
+       four corners: the tail keeps 90 mV beyond its saturation voltage at ss_cold and
+       138 mV at ss_hot, the RAMP-side input device at least 257 mV.
    * - 2
      - R_on was limited at ss_cold, but an NMOS switch is more resistive hot. With
        I_DC 3% low the reset gets 2.2 ns, so RAMP at release would depend on the
@@ -200,8 +205,9 @@ findings are listed in the table below with what was done about each.
        13.8 nV/√Hz of it, because the NMOS diode loads have more gm than the pair and the
        3x copies add their own. Over 1/(2·t_d) this alone gives 23 to 27 ps.
      - blocks jitter
-     - Recorded as attempt 3 on the jitter row in ``doc/failures.md``. The noise bench
-       prints the comparator term at all four corners.
+     - Fixed by attempt 3 on the jitter row (``doc/failures.md``): a 64u/0.25u pair at
+       64 µA, copies of 1.5x and 40 fF on ``amp``. The noise bench gives 8.7 to 12.8 ps
+       at the four corners, with a comparator term of 10.3 ps at ss_hot.
    * - C2
      - The comparator trips 17 to 29 mV below VREF, so the noise bench, which biased its
        input at VREF, took the noise away from the real trip point.

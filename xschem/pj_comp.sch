@@ -39,49 +39,49 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 lab=nbias}
 C {lab_pin.sym} 440 30 0 1 {name=l7 lab=VSSA}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=VSSA}
 T {1 uA diode} 490 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MB3 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MB3 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=tbias}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=VSSA}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=VSSA}
-T {2 uA to tail diode} 910 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MB4 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 uA to tail diode} 910 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MB4 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=VDDA}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=tbias}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=tbias}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VDDA}
-T {tail diode, weak inversion, 2 fingers} 1330 40 0 0 0.2 0.2 {}
+T {tail diode, weak inversion, 4 fingers} 1330 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MD1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=tbias}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=VDDA}
 T {tail bias decoupling, 64 um2} 70 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 260 0 0 {name=MT l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 260 0 0 {name=MT l=0.5u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 230 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 400 260 0 0 {name=l22 lab=tbias}
 C {lab_pin.sym} 440 290 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 440 260 0 1 {name=l24 lab=VDDA}
-T {16x MB4, wide for a low saturation voltage} 490 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 260 0 0 {name=M1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16x MB4, 64 uA, wide for a low saturation voltage} 490 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 260 0 0 {name=M1 l=0.25u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 230 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 820 260 0 0 {name=l26 lab=INP}
 C {lab_pin.sym} 860 290 0 1 {name=l27 lab=mirror}
 C {lab_pin.sym} 860 260 0 1 {name=l28 lab=tail}
-T {pair, L 1 um, 16 um2 sets RAMP load} 910 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 260 0 0 {name=M2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pair, 16 um2 sets RAMP load, short L for gm/I 17 to 21/V} 910 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 260 0 0 {name=M2 l=0.25u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 1240 260 0 0 {name=l30 lab=INN}
 C {lab_pin.sym} 1280 290 0 1 {name=l31 lab=sense}
 C {lab_pin.sym} 1280 260 0 1 {name=l32 lab=tail}
 T {pair} 1330 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l33 lab=mirror}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 20 550 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 20 520 0 1 {name=l36 lab=VSSA}
-T {wide diode, low Vgs keeps M1 saturated} 70 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=M4 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide diode at 32 uA, low Vgs keeps M1 saturated} 70 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=M4 l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 490 0 1 {name=l37 lab=sense}
 C {lab_pin.sym} 400 520 0 0 {name=l38 lab=sense}
 C {lab_pin.sym} 440 550 0 1 {name=l39 lab=VSSA}
@@ -92,19 +92,19 @@ C {lab_pin.sym} 860 490 0 1 {name=l41 lab=amp}
 C {lab_pin.sym} 820 520 0 0 {name=l42 lab=sense}
 C {lab_pin.sym} 860 550 0 1 {name=l43 lab=VSSA}
 C {lab_pin.sym} 860 520 0 1 {name=l44 lab=VSSA}
-T {3x M4, pulls amp down} 910 560 0 0 0.2 0.2 {}
+T {1.5x M4, pulls amp down} 910 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=M6 l=0.5u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 490 0 1 {name=l45 lab=pgate}
 C {lab_pin.sym} 1240 520 0 0 {name=l46 lab=mirror}
 C {lab_pin.sym} 1280 550 0 1 {name=l47 lab=VSSA}
 C {lab_pin.sym} 1280 520 0 1 {name=l48 lab=VSSA}
-T {3x M3} 1330 560 0 0 0.2 0.2 {}
+T {1.5x M3} 1330 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M7 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l49 lab=VDDA}
 C {lab_pin.sym} -20 780 0 0 {name=l50 lab=pgate}
 C {lab_pin.sym} 20 810 0 1 {name=l51 lab=pgate}
 C {lab_pin.sym} 20 780 0 1 {name=l52 lab=VDDA}
-T {PMOS mirror diode, up to 100 uA} 70 820 0 0 0.2 0.2 {}
+T {PMOS mirror diode, up to 96 uA} 70 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 780 0 0 {name=M8 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 750 0 1 {name=l53 lab=VDDA}
 C {lab_pin.sym} 400 780 0 0 {name=l54 lab=pgate}
@@ -147,9 +147,16 @@ C {sg13g2_pr/cap_cpara.sym} 420 1300 0 0 {name=C6 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 420 1270 0 1 {name=l75 lab=OUT}
 C {lab_pin.sym} 420 1330 0 1 {name=l76 lab=VSSA}
 T {wire} 490 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=C8 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1270 0 1 {name=l94 lab=amp}
+C {lab_pin.sym} 840 1330 0 1 {name=l95 lab=VSSA}
+T {about 40 fF, sets the decision bandwidth} 910 1340 0 0 0.2 0.2 {}
 T {Both halves of the pair see diode loads, so no node ahead of amp can saturate. After RAMP is reset the whole tail} -200 1600 0 0 0.25 0.25 {}
-T {current reaches amp through M6 to M8 at once, and OUT falls 0.7 to 1.1 ns after RST rises.} -200 1660 0 0 0.25 0.25 {}
+T {current reaches amp through M6 to M8 at once, and OUT falls 0.5 to 0.9 ns after RST rises.} -200 1660 0 0 0.25 0.25 {}
 T {Keep M3 and M4 wide. A higher diode voltage puts M1 in triode while RAMP is low, and the extra input charge} -200 1720 0 0 0.25 0.25 {}
-T {delays the crossing (0.16 ns at ss_hot with 4 um diodes). The pair area is held at 16 um2 for the same reason.} -200 1780 0 0 0.25 0.25 {}
-T {The trip is balanced, with no built-in offset. The noise bench probes amp, the only node that carries the whole} -200 1840 0 0 0.25 0.25 {}
-T {differential signal, since mirror and sense also carry the tail noise as common mode.} -200 1900 0 0 0.25 0.25 {}
+T {delays the crossing (0.16 ns at ss_hot with 4 um diodes). The pair area is held at 16 um2 for the same reason,} -200 1780 0 0 0.25 0.25 {}
+T {and its short L buys transconductance at that area.} -200 1840 0 0 0.25 0.25 {}
+T {The trip is balanced, with no built-in offset. The noise bench probes amp, the only node that carries the whole} -200 1900 0 0 0.25 0.25 {}
+T {differential signal, since mirror and sense also carry the tail noise as common mode.} -200 1960 0 0 0.25 0.25 {}
+T {The input noise is integrated over the crossing-to-latch delay, so a faster amp node only widens the noise band.} -200 2020 0 0 0.25 0.25 {}
+T {C8 holds that delay near 1.7 ns at ss_hot. Rerun the noise bench after any change to C8, the tail or the mirror ratio.} -200 2080 0 0 0.25 0.25 {}

@@ -10,10 +10,10 @@ pj_ramp.sch: ramp capacitor and reset switch
 C {iopin.sym} -160 -260 0 0 {name=p1 lab=RAMP}
 C {ipin.sym} 0 -260 0 0 {name=p2 lab=RST}
 C {iopin.sym} 160 -260 0 0 {name=p3 lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=24.15e-6 l=24.15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=24.04e-6 l=24.04e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=RAMP}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=VSSA}
-T {0.88 pF, RAMP totals 1.00 pF at tt} 70 40 0 0 0.2 0.2 {}
+T {0.87 pF, RAMP totals 1.00 pF at tt} 70 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l3 lab=RAMP}
 C {lab_pin.sym} 400 0 0 0 {name=l4 lab=RST}

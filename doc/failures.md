@@ -26,6 +26,9 @@ The failures are listed in the table below, oldest first.
 | 15 | The noise of the currents into RAMP was 11.9 ps at ss_hot against its 8 ps share | The budget left out the diode's noise, which the mirror copies 2.7 times into I_DC. The I_DC source also sat at the edge of saturation, so its cascode and the bias resistors added noise | Units of 2u/1u with about 0.1 V across an rppd source resistor (100 kΩ for a unit, 3.7 kΩ for the 27-unit leg), a split cascode bias and a 4.5 pF MOS capacitor on VBP. The term is 5.9 to 7.1 ps |
 | 16 | A wide steered cascode doubled the charge per run of ones | It loads the common node of the switch pair | The steered cascode stays at 2u/0.5u |
 | 17 | The comparator's bias current would have followed the resistor corner | Its copy of the unit had no source resistor once the mirror's units had one | The copy is the same unit with the same 100 kΩ resistor |
+| 18 | More current in the comparator raised the jitter estimate | The bench integrates the input noise up to 1/(2 t_d), and a faster decision node widened that band more than the extra gm lowered the noise density | Copies of 1.5x and a 40 fF MIM on the decision node `amp`, which hold t_d near 1.7 ns at ss_hot |
+| 19 | Longer devices in the comparator's PMOS mirror raised its noise term | The mismatch between the two copies moved the balance of `amp` at the noise operating point, and the second stage's gain fell there | The PMOS mirror stays at 4u/0.5u |
+| 20 | The 64u/0.25u input pair added about 8 fF to RAMP | Triode charge of the RAMP-side device while RAMP is low | The MIM was trimmed from 24.15 to 24.04 µm, and RAMP totals 0.99 pF at tt |
 
 ## 2 Attempts at missed limits
 
@@ -37,9 +40,25 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | mismatch_edges | 1 | First cut, comparator of 1.86 ns delay at ss_cold | 1 missing edge in 2 of 30 samples at ss_cold, none at ss_hot | mc bench in `signoff run`, schematic |
 | mismatch_edges | 2 | Comparator with diode loads on both halves (failure 10) | no missing edge in 30 samples at ss_cold or at ss_hot, so the row is met | `signoff sim ... mc --samples 30`, schematic |
 | jitter | 2 | Comparator with diode loads on both halves, about 140 µA, MIM at 0.88 pF, and mirror units with source resistors and a filtered VBP | 15.32 ps (ss_cold) to 24.94 ps (ss_hot). At ss_hot the comparator term is 23.7 ps and the current term 7.1 ps | `signoff sim ... noise`, schematic |
+| jitter | 3 | Input pair 64u/0.25u (same gate area, gm/I of 17 to 21 per volt), 64 µA tail, copies of 1.5x, 40 fF on `amp`, MIM at 0.87 pF | 8.67 ps (ss_cold) to 12.83 ps (ss_hot), so the row is met. At ss_hot the comparator term is 10.3 ps and the current term 7.1 ps | `signoff run`, schematic |
 
-The comparator, inverter and latch take 1.43 ns at tt and 1.82 ns at ss_cold against
-the plan's 1.0 ns. In the first cut a clamp on the high-impedance node, a
+Trials of attempt 3 at ss_hot, each on the whole circuit with the noise bench, are given
+in the table below (comparator term, then total).
+
+| Trial | Comparator | Total |
+|---|---|---|
+| pair 32u/0.5u | 16.3 ps | 18.0 ps |
+| pair 48u/0.35u | 14.0 ps | 16.0 ps |
+| pair 64u/0.25u | 12.9 ps | 15.0 ps |
+| same, tail at 64 µA with 3x copies | 18.7 ps | 20.2 ps |
+| same, PMOS mirror at L = 1 µm | 15.8 ps | 17.6 ps |
+| tail at 64 µA, diodes 12u, copies 1.5x | 12.7 ps | 14.9 ps |
+| same, 40 fF on `amp` | 10.4 ps | 12.9 ps |
+| same, MIM trimmed (final) | 10.3 ps | 12.8 ps |
+
+The comparator, inverter and latch take 1.54 ns at tt and 1.93 ns at ss_cold against
+the plan's 1.0 ns, and the last comparator is slowed on purpose by its 40 fF to narrow
+its noise band. In the first cut a clamp on the high-impedance node, a
 current-conveyor output and a hysteresis load were tried on the block bench and were
 slower or gave large offsets that moved with the corner, and tripling the tail current
 gained about 15%. In the second, a tail of 48 or 64 µm cut the delay at ss_cold to 1.39
