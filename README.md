@@ -26,39 +26,74 @@ The blocks are listed in the table below.
 
 | Block | Source | Contents |
 |---|---|---|
-| pj_mirror | `xschem/pj_mirror.sch` | cascoded PMOS mirror, 10-unit diode, 27-unit I_DC leg, VBC from a resistor drop |
+| pj_mirror | `xschem/pj_mirror.sch` | cascoded PMOS mirror of source-degenerated 2u/1u units, 10-unit diode, 27-unit I_DC leg, filtered VBP |
 | pj_steer | `xschem/pj_steer.sch` | unit source and cascode, PMOS switch pair, NMOS diode dummy, local driver |
-| pj_ramp | `xschem/pj_ramp.sch` | 0.92 pF cap_cmim and NMOS reset switch |
-| pj_comp | `xschem/pj_comp.sch` | PMOS-input pair, NMOS mirror load, gain stage, output inverter |
+| pj_ramp | `xschem/pj_ramp.sch` | 0.87 pF cap_cmim and NMOS reset switch |
+| pj_comp | `xschem/pj_comp.sch` | PMOS-input pair with diode loads, current copies into the decision node, output inverter |
 | pj_latch | `xschem/pj_latch.sch` | NOR set-reset latch, reset dominant |
 | pj_obuf | `xschem/pj_obuf.sch` | tapered inverter chain into CLKOUT |
 | pj_core | `spice/pj_core.sp` | the analog core, joining the leaf cells |
 | pj_mod | `rtl/pj_mod.sv` | modulator, divide by eight, CLR and SYNC timing |
 
-## 2 Results
+## 2 Interface
 
-The figures below come from `signoff run signoff/poise_jitter.toml` on the schematic
-netlists with estimated wire loads (no layout yet), with pj_mod in co-simulation. Each row
-holds at the corners named, and the worst value is given.
+The ports are listed in the table below. pj_mod's ports are CLK, RST_N, MODE, JW, STEER,
+CLR and SYNC, and pj_core's are VDDA, VSSA, IREF, VREF, STEER, CLR and CLKOUT.
+
+| Port | Dir | Level | Function |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply |
+| VDDD, VSSD | supply | 1.08 to 1.32 V | modulator supply |
+| IREF | in | 10 µA | reference current drawn out of the mirror's diode; the pin sits between 0.16 V (ss_cold) and 0.64 V (ff_hot) |
+| VREF | in | 0.40 V, at most 0.42 V | comparator threshold |
+| CLK | in | 400 MHz | slot clock |
+| RST_N | in | logic | asynchronous reset of the modulator |
+| MODE | in | logic | 0 modulator, 1 fixed pattern from JW[3:0] |
+| JW[9:0] | in | signed | jitter word, sampled in slot 7 and acting in the next period |
+| SYNC | out | logic | high during slot 0 |
+| CLKOUT | out | rail to rail | 50 MHz output, rising edge delayed, 100 fF load |
+
+In pattern mode STEER in slot k is JW[k]. In modulator mode the ones density is
+(JW + 512)/1024 per slot, with a ±64-code LFSR dither that shrinks within 64 codes of
+either end of the range, so JW = -512 gives no ones.
+
+## 3 Results
+
+The figures below come from one run of `signoff run signoff/poise_jitter.toml` on the
+schematic netlists with estimated wire loads (no layout is drawn yet), with pj_mod in
+co-simulation. Each row is held at the corners named, and the worst value is given.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| monotonic (least step) | ≥ 0 ps | 63.4 ps | ss_hot | transfer | met |
-| span | ≥ 300 ps | 378.1 ps | ff_hot | transfer | met |
-| edge_margin | ≥ 3 ns | 3.13 ns | ss_hot | transfer | met |
+| monotonic (least step) | ≥ 0 ps | 64.2 ps | ss_cold | transfer | met |
+| span | ≥ 300 ps | 369.5 ps | ff_hot | transfer | met |
+| edge_margin | ≥ 3 ns | 3.89 ns | ss_hot | transfer | met |
 | function_corners (missing edges) | 0 | 0 | all four corners | transfer | met |
-| function_typical (tone peak to peak) | ≥ 240 ps | 294.1 ps | tt | sine | met |
+| function_typical (tone peak to peak) | ≥ 240 ps | 285.2 ps | tt | sine | met |
 | function_typical_edges | 0 | 0 | tt | sine | met |
-| power (analog) | ≤ 0.5 mW | 0.105 mW | tt | sine | met |
-| mismatch_span | ≥ 250 ps | 349.1 ps | ss_hot, 30 samples | mc | met |
-| mismatch_edges | 0 | 1 in 2 of 60 samples | ss_cold | mc | missed |
-| jitter (estimate from .noise) | ≤ 15 ps | 24.6 ps | ss_hot | noise | missed |
+| power (analog) | ≤ 0.5 mW | 0.291 mW | tt | sine | met |
+| mismatch_edges | 0 | 0 | ss_cold and ss_hot, 30 samples each | mc | met |
+| mismatch_span | ≥ 250 ps | 363.7 ps | ss_hot, sample 22 | mc | met |
+| jitter (estimate from .noise) | ≤ 15 ps | 12.83 ps | ss_hot | noise | met |
+| comp_tail_headroom (own row) | ≥ 0 mV | 89.5 mV | ss_cold | headroom | met |
+| comp_pair_headroom (own row) | ≥ 0 mV | 255.9 mV | ff_hot | headroom | met |
+| reset_on_resistance (own row) | ≤ 300 Ω | 59.0 Ω | ss_hot | headroom | met |
 | model_agreement, harmonic | | | | model | not built |
 | rtl_bench, rtl_reset, flow rows | | | | rtl, flow | not built |
 
-Every open item, with its figure and reason, is listed in `signoff/pending`.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot
+(1.08 V, 125 C, wcs passives) and ff_hot (1.32 V, 125 C, bcs passives). The jitter row
+is an estimate from .noise, since ngspice has no periodic noise analysis. Every open
+item, with its figure and reason, is listed in `signoff/pending`.
 
-## 3 Use
+The transfer curve at every corner and the injected tone at tt from the same run are
+shown below. Both plots are generated by `make plots` (`pjmeas/plots.py`) from the last
+sign-off run.
+
+![Transfer](doc/transfer.png)
+![Tone](doc/tone.png)
+
+## 4 Use
 
 The project needs the machine's tools: `signoff` (the sign-off command), ngspice 45 with
 XSPICE d_cosim and Icarus Verilog, xschem, Yosys and the IHP SG13G2 kit under `PDK_ROOT`.
@@ -78,7 +113,7 @@ every configuration in `signoff/`) are run by:
 make check
 ```
 
-## 4 Files
+## 5 Files
 
 The tree is arranged as in the table below.
 
@@ -91,4 +126,4 @@ The tree is arranged as in the table below.
 | `pjmeas/` | measurements in Python, run by the benches |
 | `tests/` | pytest cases, made-up records, the Icarus test and the planted faults |
 | `signoff/` | configuration, the locked limits and the open items |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures and plots |
