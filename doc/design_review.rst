@@ -189,8 +189,8 @@ The cases in the table below were found while building the first cut.
 
 The comparator's new first stage, the mirror's source resistors and the 0.88 pF MIM
 changed the plan's headroom and noise tables, so the as-built schematics were reviewed
-again by a reviewer who had no part in them, by arithmetic and short block runs. The
-findings are listed in the table below with what was done about each.
+again, apart from their design, by arithmetic and short block runs. The findings are
+listed in the table below with what was done about each.
 
 .. list-table::
    :header-rows: 1
@@ -238,5 +238,5 @@ findings are listed in the table below with what was done about each.
        fallback (``pjmeas/bench.py``, with tests). A power-up run is listed in
        ``signoff/pending``.
 
-The reviewer found the headroom of every current-source stack, the charging current,
+The review found the headroom of every current-source stack, the charging current,
 the current noise term, the reset switch and the timing sound at the corners.
