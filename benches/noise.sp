@@ -74,6 +74,6 @@ setplot noise5
 wrdata noise_comp.dat inoise_spectrum
 
 tran 5p 24n 0 10p
-wrdata noise_ramp.dat ramp rst clkout vref
+wrdata noise_ramp.dat ramp set rst clkout vref
 .endc
 .end

@@ -240,3 +240,52 @@ listed in the table below with what was done about each.
 
 The review found the headroom of every current-source stack, the charging current,
 the current noise term, the reset switch and the timing sound at the corners.
+
+6 Review of the last comparator change
+======================================
+
+The comparator was changed again after that review, to a 64u/0.25u pair at 64 µA with
+copies of 1.5x and 40 fF on its decision node, and the change was reviewed in the same
+way. The findings are listed in the table below with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 48
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix, and the test or run that covers it
+   * - D1
+     - The noise bench took t_d from the VREF crossing to the latch output. The latch and
+       inverter add no input noise, and `amp` starts to integrate before the crossing, so
+       the band was too narrow and the 40 fF credited for more than it does. Other
+       estimates at ss_hot gave a total of 13.5 to 14.4 ps against the bench's 12.8 ps.
+     - serious
+     - t_d now ends at the comparator's own output (SET), which gives the wider band: the
+       total is 13.7 ps at ss_hot (9.0 to 13.7 ps over the corners). The direct estimate
+       at `amp` is not built, and the small margin is listed in ``signoff/pending``.
+   * - D2
+     - In the transient the comparator decides with RAMP about 31 mV above VREF, where the
+       pair is unbalanced and the tail and its bias chain add noise (about 12% more noise
+       power at ss_hot, a total of 14.6 to 15.6 ps by the reviewer's two methods).
+     - serious with D1
+     - Not fixed. The noise bench takes the noise at the static trip. Listed in
+       ``signoff/pending``.
+   * - D3
+     - The plan's reset time of at least 2.7 ns is not kept (2.19 ns at ss_hot from latch
+       set to release), and no row guarded it. RAMP still settles to 0.1 mV in 0.55 ns.
+     - minor
+     - Own row reset_time on the transfer bench: at least 1.0 ns, 15 time constants of
+       the reset switch on RAMP at its worst corner.
+   * - D4
+     - The pair breaks the plan's L of at least 1 µm, and the plan's headroom, power and
+       noise tables no longer describe the comparator. Its tail still keeps 71 mV beyond
+       saturation at ss_cold with RAMP at 0.45 V.
+     - minor
+     - The headroom rows hold the tail and pair at every corner. The plan's tables are
+       listed in ``signoff/pending``.
+
+The review found the headroom at ss_cold, ss_hot, fs_cold and sf_cold, the offset
+under mismatch (2.25 mV sigma at ss_hot), the recovery after the reset, the tail
+bias's power-up and the RAMP capacitance sound.

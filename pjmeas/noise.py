@@ -77,22 +77,26 @@ def scalars(path, names):
 
 
 def ramp_figures(record, vdd, vref):
-    """(ramp length, slope at the crossing, crossing to latch delay) from a transient of one ramp."""
+    """(ramp length, slope at the crossing, crossing to comparator output) from a transient of one ramp.
+
+    The delay ends at the comparator's own output (SET), not at the latch, because the latch and
+    buffer add no input noise. A shorter delay gives the wider band, so the estimate errs high.
+    """
     time, ramp = record.time, record["ramp"]
     release = crossings(time, record["rst"], vdd / 2, rising=False)
     rising = crossings(time, ramp - vref, 0.0)
-    latched = crossings(time, record["rst"], vdd / 2)
+    output = crossings(time, record["set"], vdd / 2)
     if release.size == 0 or rising.size == 0:
         raise MeasurementError("the ramp transient holds no release and crossing")
     crossing = rising[rising > release[0]]
-    set_moment = latched[latched > release[0]]
-    if crossing.size == 0 or set_moment.size == 0:
-        raise MeasurementError("the ramp never crosses VREF after its release")
+    decided = output[output > release[0]]
+    if crossing.size == 0 or decided.size == 0:
+        raise MeasurementError("the ramp never crosses VREF after its release, or the comparator never trips")
     before = (time > crossing[0] - 1e-9) & (time < crossing[0])
     slope = np.polyfit(time[before], ramp[before], 1)[0]
     if slope <= 0:
         raise MeasurementError("the ramp falls at its crossing")
-    return crossing[0] - release[0], slope, set_moment[0] - crossing[0]
+    return crossing[0] - release[0], slope, decided[0] - crossing[0]
 
 
 def terms(folder, vdd, temperature):

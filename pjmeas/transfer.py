@@ -39,7 +39,7 @@ def least_step(delays):
 
 
 def ramp_timing(record, periods, vdd, vref):
-    """(end of ramp, next release, crossing to latch or None) in seconds for each period with one edge.
+    """(end of ramp, latch set, next release, crossing to latch or None) in seconds for each period with one edge.
 
     The ramp ends at its crossing of VREF, or where the latch set if the comparator tripped below VREF.
     """
@@ -56,10 +56,9 @@ def ramp_timing(record, periods, vdd, vref):
         after = release[release > period.edges[0]]
         if latched.size == 0 or after.size == 0:
             raise MeasurementError(f"the record ends before the ramp after period {period.index} is released")
-        if crossing.size:
-            found.append((float(crossing[-1]), float(after[0]), float(latched[-1] - crossing[-1])))
-        else:
-            found.append((float(latched[-1]), float(after[0]), None))
+        end = float(crossing[-1]) if crossing.size else float(latched[-1])
+        delay = float(latched[-1] - crossing[-1]) if crossing.size else None
+        found.append((end, float(latched[-1]), float(after[0]), delay))
     return found
 
 
@@ -71,7 +70,8 @@ def measure(record, vdd, vddd, vref):
     latch_delays = [delay for *_, delay in timing if delay is not None]
     lines = [figure("missing_edges", edges.missing_edges(periods))]
     if timing:
-        lines.append(figure("margin_ns", min(release - crossing for crossing, release, _ in timing) * 1e9))
+        lines.append(figure("margin_ns", min(release - end for end, _, release, _ in timing) * 1e9))
+        lines.append(figure("reset_time_ns", min(release - latched for _, latched, release, _ in timing) * 1e9))
     if latch_delays:
         lines.append(figure("comp_delay_ns", max(latch_delays) * 1e9))
     lines += [figure(f"delay_p{word:04b}_ns", delays[word] * 1e9) for word in sorted(delays)]

@@ -12,6 +12,7 @@ PERIOD = SLOTS * SLOT
 EDGE = 50e-12
 STEP = 10e-12
 LATCH_DELAY = 0.6e-9
+SET_DELAY = 0.4e-9
 SYNC_DELAY = 0.15e-9
 RESET_TIME = 4e-9
 
@@ -51,12 +52,14 @@ def record(steer_bits, delays, vdd=1.2, vddd=1.2, vref=0.4, power=0.12e-3, extra
     # latch output, ramp and clock output
     releases = starts[1:] - SLOT / 2 + LATCH_DELAY / 2
     latch = pulses(time, [-EDGE], releases[0] + EDGE, vdd)
+    comparator = np.zeros_like(time)
     ramp = np.zeros_like(time)
     for index, delay in enumerate(delays):
         if index == 0 or delay is None:
             continue
         release, crossing = releases[index - 1], starts[index] + delay - LATCH_DELAY
         latch += pulses(time, [crossing + LATCH_DELAY], releases[index] - crossing - LATCH_DELAY, vdd)
+        comparator += pulses(time, [crossing + SET_DELAY], LATCH_DELAY, vdd)
         inside = (time >= release) & (time < crossing + LATCH_DELAY)
         ramp[inside] = vref * (time[inside] - release) / (crossing - release)
     latch = np.clip(latch, 0, vdd)
@@ -66,7 +69,7 @@ def record(steer_bits, delays, vdd=1.2, vddd=1.2, vref=0.4, power=0.12e-3, extra
     output = np.clip(output, 0, vdd)
 
     columns = {"time": time, "clk": clock, "sync": sync, "clr": clear, "steer": steer, "clkout": output,
-               "ramp": ramp, "rst": latch, "vref": np.full_like(time, vref), "panalog": np.full_like(time, power)}
+               "ramp": ramp, "set": comparator, "rst": latch, "vref": np.full_like(time, vref), "panalog": np.full_like(time, power)}
     return waves.Record(columns)
 
 

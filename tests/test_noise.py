@@ -41,7 +41,7 @@ def test_ramp_figures_of_a_known_ramp():
     crossing = 20e-9 + 14e-9 - synthetic.LATCH_DELAY
     assert length == pytest.approx(crossing - release, abs=20e-12)
     assert slope == pytest.approx(0.4 / (crossing - release), rel=0.01)
-    assert delay == pytest.approx(synthetic.LATCH_DELAY, abs=20e-12)
+    assert delay == pytest.approx(synthetic.SET_DELAY, abs=20e-12)
 
 
 def test_scalars_from_a_log(tmp_path):

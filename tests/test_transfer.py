@@ -43,11 +43,12 @@ def test_known_span_and_step():
     assert float(lines["delay_p1111_ns"]) == pytest.approx(14.0 - 0.372, abs=1e-3)
 
 
-def test_margin_and_comparator_delay():
+def test_margin_reset_time_and_comparator_delay():
     lines = dict(line.split(" = ") for line in transfer.measure(transfer_record(linear), 1.2, 1.2, 0.4))
     crossing = BASE - synthetic.LATCH_DELAY
     release = 20e-9 - 2.5e-9 / 2 + synthetic.LATCH_DELAY / 2
     assert float(lines["margin_ns"]) == pytest.approx((release - crossing) * 1e9, abs=0.02)
+    assert float(lines["reset_time_ns"]) == pytest.approx((release - BASE) * 1e9, abs=0.02)
     assert float(lines["comp_delay_ns"]) == pytest.approx(synthetic.LATCH_DELAY * 1e9, abs=0.02)
 
 

@@ -29,6 +29,7 @@ The failures are listed in the table below, oldest first.
 | 18 | More current in the comparator raised the jitter estimate | The bench integrates the input noise up to 1/(2 t_d), and a faster decision node widened that band more than the extra gm lowered the noise density | Copies of 1.5x and a 40 fF MIM on the decision node `amp`, which hold t_d near 1.7 ns at ss_hot |
 | 19 | Longer devices in the comparator's PMOS mirror raised its noise term | The mismatch between the two copies moved the balance of `amp` at the noise operating point, and the second stage's gain fell there | The PMOS mirror stays at 4u/0.5u |
 | 20 | The 64u/0.25u input pair added about 8 fF to RAMP | Triode charge of the RAMP-side device while RAMP is low | The MIM was trimmed from 24.15 to 24.04 µm, and RAMP totals 0.99 pF at tt |
+| 21 | The noise bench credited the 40 fF on the decision node with too much | Its t_d ran from the VREF crossing to the latch output, which includes the latch and inverter, so the band was too narrow | t_d ends at the comparator's output (SET). The estimate at ss_hot rose from 12.8 to 13.7 ps |
 
 ## 2 Attempts at missed limits
 
