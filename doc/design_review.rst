@@ -136,8 +136,9 @@ block simulation that shows it, where the part exists.
      - Held for the plan. The reset switch (16 µm × 0.13 µm) is sized at ss_hot:
        59 Ω, a time constant of about 65 ps. The model is not built yet.
      - Row reset_on_resistance (at most 300 Ω, all four corners). The transfer bench
-       steps through every pattern after predecessors of different count, and patterns
-       of equal count agree within 3 ps at tt. The model's start voltage, which must
+       steps through every pattern after predecessors of different count. Patterns of
+       equal count differ by up to 14 ps at tt, mostly with the slot of their ones
+       (finding B2) rather than with their predecessor. The model's start voltage, which must
        follow the previous edge, is listed with the model in ``signoff/pending``.
    * - 3
      - The routed logic's STEER rise and fall delays differ, which adds a charge
@@ -167,9 +168,10 @@ The cases in the table below were found while building the first cut.
    * - B2
      - The steps of the transfer are not equal. At tt, with the present cells, they fall
        from about 110 ps (no ones to one) to 70 ps (three ones to four), and a single
-       one is worth 104 ps in slot 0 but 117 ps in slot 3. Patterns of equal count agree
-       within 3 ps whatever their predecessor, so it is not memory of the previous
-       period. A likely cause is the steered cell's kick on VBP, which the I_DC leg
+       one is worth 104 ps in slot 0 but 117 ps in slot 3. Patterns of equal count differ
+       by up to 14 ps, and the count-1 patterns whose predecessors have equal counts still
+       follow the slot of their one, so most of it is not memory of the previous period.
+       A likely cause is the steered cell's kick on VBP, which the I_DC leg
        shares and whose 4.5 pF filter holds a disturbance for tens of nanoseconds, so an
        early one is integrated longer. This is not yet shown.
      - Monotonic is met at every corner (least step 62 ps at ss_cold). The error falls
