@@ -208,8 +208,9 @@ listed in the table below with what was done about each.
        3x copies add their own. Over 1/(2·t_d) this alone gives 23 to 27 ps.
      - blocks jitter
      - Fixed by attempt 3 on the jitter row (``doc/failures.md``): a 64u/0.25u pair at
-       64 µA, copies of 1.5x and 40 fF on ``amp``. The noise bench gives 8.7 to 12.8 ps
-       at the four corners, with a comparator term of 10.3 ps at ss_hot.
+       64 µA, copies of 1.5x and 40 fF on ``amp``. The noise bench gave 8.7 to 12.8 ps
+       at the four corners, and 9.0 to 13.7 ps once its delay ended at the comparator's
+       output (finding D1).
    * - C2
      - The comparator trips 17 to 29 mV below VREF, so the noise bench, which biased its
        input at VREF, took the noise away from the real trip point.

@@ -41,7 +41,7 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | mismatch_edges | 1 | First cut, comparator of 1.86 ns delay at ss_cold | 1 missing edge in 2 of 30 samples at ss_cold, none at ss_hot | mc bench in `signoff run`, schematic |
 | mismatch_edges | 2 | Comparator with diode loads on both halves (failure 10) | no missing edge in 30 samples at ss_cold or at ss_hot, so the row is met | `signoff sim ... mc --samples 30`, schematic |
 | jitter | 2 | Comparator with diode loads on both halves, about 140 µA, MIM at 0.88 pF, and mirror units with source resistors and a filtered VBP | 15.32 ps (ss_cold) to 24.94 ps (ss_hot). At ss_hot the comparator term is 23.7 ps and the current term 7.1 ps | `signoff sim ... noise`, schematic |
-| jitter | 3 | Input pair 64u/0.25u (same gate area, gm/I of 17 to 21 per volt), 64 µA tail, copies of 1.5x, 40 fF on `amp`, MIM at 0.87 pF | 8.67 ps (ss_cold) to 12.83 ps (ss_hot), so the row is met. At ss_hot the comparator term is 10.3 ps and the current term 7.1 ps | `signoff run`, schematic |
+| jitter | 3 | Input pair 64u/0.25u (same gate area, gm/I of 17 to 21 per volt), 64 µA tail, copies of 1.5x, 40 fF on `amp`, MIM at 0.87 pF | 8.67 ps (ss_cold) to 12.83 ps (ss_hot), so the row is met. At ss_hot the comparator term is 10.3 ps and the current term 7.1 ps. With the bench's delay ending at the comparator output (failure 21) the same cells give 9.01 to 13.71 ps | `signoff run`, schematic |
 
 Trials of attempt 3 at ss_hot, each on the whole circuit with the noise bench, are given
 in the table below (comparator term, then total).
