@@ -79,11 +79,11 @@ def missing_edges(periods):
     return sum(period.delay is None for period in periods)
 
 
-def pair(periods, words):
+def pair(periods, sequence):
     """(index, mode, word, period) for every word whose edge is in the record. Word k shapes period k + 1."""
     by_index = {period.index: period for period in periods}
     pairs = []
-    for index, (mode, word) in enumerate(words):
+    for index, (mode, word) in enumerate(sequence):
         period = by_index.get(index + 1)
         if period is None:
             continue
