@@ -7,10 +7,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := pj_mirror pj_steer pj_ramp pj_comp pj_latch pj_obuf
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
-CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS  := $(filter-out %.limits.toml %.corners.toml,$(CONFIGS))
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN    := pj_ramp pj_steer pj_comp
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists test pytest check signoff run plots clean
-all: netlists cosim
+.PHONY: all netlists layouts test pytest check signoff run plots crossings powerup clean
+all: netlists layouts cosim
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -22,6 +26,19 @@ build/spice/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Drawn blocks
+# ------------------------------------------------------------------------------
+layouts: $(LAYOUTS)
+
+# Magic writes rppd without EXTBlock, so layout/extblock.py adds it to the GDS.
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
+		|| { tail -30 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$<: no $@ written"; tail -30 build/layout/$*.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 include rtl/rules.mk
 
@@ -44,6 +61,14 @@ check: all test signoff
 run: all
 	signoff sim signoff/poise_jitter.toml transfer --corner tt
 	signoff sim signoff/poise_jitter.toml sine --corner tt
+
+# shortest benches at the crossings of the ranges, outside CI; results, misses too, in doc/
+crossings: all
+	$(PYTHON) -m pjmeas.crossings doc/crossings.md
+
+# power-up from zero at the four corners, outside CI; results in doc/
+powerup: all
+	$(PYTHON) -m pjmeas.crossings --powerup doc/powerup.md
 
 # doc/transfer.png and doc/tone.png are generated from the last sign-off run
 plots:

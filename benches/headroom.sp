@@ -19,11 +19,20 @@ xmirror_reset vdda 0 iref_reset vbp_reset vbc_reset idc_reset pj_mirror
 vmeasure      idc_reset ramp 0
 xramp         ramp vdda 0 pj_ramp
 
+* One finger of the tail and of the RAMP-side input device, each at the terminal
+* voltages of the comparator's own, gives their saturation voltage. Device probes
+* inside a drawn cell do not survive extraction, so the bench reads the copies.
+etail_gate   tail_gate   0 xcomp.tbias 0 1
+etail_drain  tail_drain  0 xcomp.tail  0 1
+xtail_finger tail_drain tail_gate vdda vdda sg13_lv_pmos w=8u l=0.5u ng=1
+epair_source pair_source 0 xcomp.tail   0 1
+epair_drain  pair_drain  0 xcomp.mirror 0 1
+xpair_finger pair_drain inp pair_source pair_source sg13_lv_pmos w=8u l=0.25u ng=1
+
 .control
 op
-let tail_margin_mv = 1000 * (@n.xcomp.xmt.nsg13_lv_pmos[vds] - @n.xcomp.xmt.nsg13_lv_pmos[vdss])
-* The INN device drives the high-impedance node, which sits near a rail at any fixed input.
-let pair_margin_mv = 1000 * (@n.xcomp.xm1.nsg13_lv_pmos[vds] - @n.xcomp.xm1.nsg13_lv_pmos[vdss])
+let tail_margin_mv = 1000 * (@n.xtail_finger.nsg13_lv_pmos[vds] - @n.xtail_finger.nsg13_lv_pmos[vdss])
+let pair_margin_mv = 1000 * (@n.xpair_finger.nsg13_lv_pmos[vds] - @n.xpair_finger.nsg13_lv_pmos[vdss])
 let reset_ohm = v(ramp) / i(vmeasure)
 print tail_margin_mv pair_margin_mv reset_ohm
 .endc

@@ -9,7 +9,7 @@ poise-jitter mc: patterns 0000 and 1111 on one mismatch sample
 set wr_singlescale
 set wr_vecnames
 save clk sync clr steer clkout vref xcore.ramp xcore.rst
-tran 10p 172n 0 20p
+tran 10p 912n 0 20p
 let ramp = v(xcore.ramp)
 let rst = v(xcore.rst)
 wrdata mc.dat clk sync clr steer clkout ramp rst vref

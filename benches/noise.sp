@@ -32,6 +32,20 @@ xcomp        vdda 0 vbp_comp inp_comp vref_comp set_comp pj_comp
 vinp         inp_comp 0 dc 0.4 ac 1
 vvref_comp   vref_comp 0 0.4
 
+* comparator held on its decision, for the window estimate: the decision node
+* is held by a bench source at its transient voltage, and the noise current
+* into that source is taken at each input level of the decision
+iiref_window iref_window 0 10u
+xmirror_window vdda 0 iref_window vbp_window vbc_window idc_window pj_mirror
+vidc_window    idc_window 0 0.2
+xcomp_window   vdda 0 vbp_window inp_window vref_window set_window pj_comp
+xlatch_window  vdda 0 set_window clr_window rst_window rstb_window pj_latch
+vclr_window    clr_window 0 0
+vinp_window    inp_window 0 dc 0.4 ac 1
+vvref_window   vref_window 0 0.4
+vamp_window    xcomp_window.amp 0 dc 0.6 ac 0
+hsense_window  sense_window 0 vamp_window 1
+
 * one ramp with its latch, buffer and load
 iiref_ramp iref_ramp 0 10u
 xmirror_ramp vdda 0 iref_ramp vbp_ramp vbc_ramp ramp pj_mirror
@@ -68,12 +82,55 @@ wrdata noise_reset.dat onoise_spectrum
 dc vinp 0.30 0.45 0.0005
 let excess = v(set_comp) - v(vdda) / 2
 meas dc trip_volts when excess=0 rise=1
+set trip = "$&trip_volts"
 alter vinp dc = trip_volts
 noise v(xcomp.amp) vinp dec 20 1e4 1e10
 setplot noise5
 wrdata noise_comp.dat inoise_spectrum
 
 tran 5p 24n 0 10p
-wrdata noise_ramp.dat ramp set rst clkout vref
+set ramp_plot = $curplot
+let amp = v(xcomp_ramp.amp)
+let amp_slope = deriv(amp)
+wrdata noise_ramp.dat ramp set rst clkout vref amp
+
+* decision window: from the static trip to the comparator output at half supply
+let half = v(vdda)[0] / 2
+meas tran window_start when v(ramp)=$trip rise=1
+meas tran window_stop when v(set)=$&half rise=1
+meas tran window_slew find amp_slope at=$&window_stop
+meas tran window_threshold find amp at=$&window_stop
+let window_frequency = 1 / (2 * (window_stop - window_start))
+set frequency = "$&window_frequency"
+set start = "$&window_start"
+set stop = "$&window_stop"
+set threshold = "$&window_threshold"
+
+* noise current into the held decision node at each level
+foreach level 0 1 2 3 4 5 6 7
+  setplot $ramp_plot
+  let moment = $start + ($stop - $start) * ($level + 0.5) / 8
+  meas tran input_level find v(ramp) at=$&moment
+  meas tran node_level find amp at=$&moment
+  set at = "$&moment"
+  set input = "$&input_level"
+  set node = "$&node_level"
+  alter vinp_window dc = $input
+  alter vamp_window dc = $node
+  noise v(sense_window) vinp_window lin 1 $frequency $frequency
+  let window_density = onoise_spectrum
+  echo window level $level at $at s: input $input V, node $node V, density $&window_density A/rtHz
+end
+
+* capacitance of the decision node at the threshold, with the input where the output trips
+setplot $ramp_plot
+meas tran input_level find v(ramp) at=$stop
+alter vinp_window dc = $&input_level
+alter vinp_window ac = 0
+alter vamp_window dc = $threshold
+alter vamp_window ac = 1
+ac lin 1 100meg 100meg
+let window_cap = -imag(i(vamp_window)) / (2 * pi * 100e6)
+print window_cap
 .endc
 .end

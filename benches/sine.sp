@@ -9,7 +9,7 @@ poise-jitter sine: 80% tone at 1/64 of the output rate on the whole circuit
 set wr_singlescale
 set wr_vecnames
 save clk sync clr steer clkout vref xcore.ramp xcore.rst vdda i(vvdda)
-tran 10p 1332n 0 20p
+tran 10p 2112n 0 20p
 let ramp = v(xcore.ramp)
 let rst = v(xcore.rst)
 let panalog = -v(vdda) * i(vvdda)

@@ -5,13 +5,20 @@ poise-jitter transfer: 16 fixed patterns on the whole circuit
 .include whole.sp
 .model pj_mod_cosim d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/transfer.vvp"]
 
+* reset floor: a second ramp block held in reset with its own I_DC
+iiref_floor iref_floor 0 10u
+xmirror_floor vdda 0 iref_floor vbp_floor vbc_floor idc_floor pj_mirror
+vidc_floor    idc_floor floor 0
+xramp_floor   floor vdda 0 pj_ramp
+
 .control
 set wr_singlescale
 set wr_vecnames
-save clk sync clr steer clkout vref xcore.ramp xcore.rst
-tran 10p 412n 0 20p
+save clk sync clr steer clkout vref floor i(vidc_floor) xcore.ramp xcore.rst
+tran 10p 1552n 0 20p
 let ramp = v(xcore.ramp)
 let rst = v(xcore.rst)
-wrdata transfer.dat clk sync clr steer clkout ramp rst vref
+let idc = i(vidc_floor)
+wrdata transfer.dat clk sync clr steer clkout ramp rst vref floor idc
 .endc
 .end

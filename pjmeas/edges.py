@@ -13,6 +13,7 @@ from .waves import MeasurementError, crossings, value_at
 SLOT = 2.5e-9
 SLOTS = 8
 STEERED_SLOTS = 4
+SETTLED = 0.05e-12
 
 
 @dataclasses.dataclass
@@ -97,13 +98,26 @@ def pair(periods, sequence):
     return pairs
 
 
-def bench_periods(record, vdd, vddd, vref, bench, first, count):
-    """The periods of a bench's record, and the pairs of its words first to first + count - 1."""
+def bench_periods(record, vdd, vddd, vref, bench, count):
+    """The periods of a bench's record, the pairs of the count words after its settling words,
+    and the change of delay between the last two settling periods in seconds.
+
+    A record whose last two settling periods differ by more than SETTLED fails, since its bias
+    has not settled and every delay after it would carry the start-up transient.
+    """
     periods = cut(record, vdd, vddd, vref)
-    pairs = [found for found in pair(periods, words.words(bench)) if first <= found[0] < first + count]
+    found = pair(periods, words.words(bench))
+    settling = [period.delay for index, _, _, period in found if words.SETTLING - 2 <= index < words.SETTLING]
+    if len(settling) != 2 or None in settling:
+        raise MeasurementError("the last two settling periods must each give one edge")
+    step = settling[1] - settling[0]
+    if abs(step) > SETTLED:
+        raise MeasurementError(f"the delay moves by {step * 1e12:.3f} ps between the last two settling periods, "
+                               f"more than {SETTLED * 1e12:g} ps, so the bias has not settled")
+    pairs = [item for item in found if words.SETTLING <= item[0] < words.SETTLING + count]
     if len(pairs) < count:
-        raise MeasurementError(f"the record holds {len(pairs)} of the {count} periods of words {first} on")
-    return periods, pairs
+        raise MeasurementError(f"the record holds {len(pairs)} of the {count} periods after settling")
+    return periods, pairs, step
 
 
 def pattern_count(word):

@@ -3,27 +3,23 @@
 # ------------------------------------------------------------------------------
 """Figures of the mc bench: patterns 0000 and 1111 in turn on one mismatch sample."""
 
-import numpy as np
-
-from . import bench, edges
+from . import bench, edges, words
 from .waves import MeasurementError, figure
-
-SETTLING = 1
-PATTERN_PERIODS = 6
 
 
 def measure(record, vdd, vddd, vref):
-    periods, pairs = edges.bench_periods(record, vdd, vddd, vref, "mc", SETTLING, PATTERN_PERIODS)
-    delays = {0b0000: [], 0b1111: []}
-    for _, mode, word, period in pairs:
-        if mode != 1 or word & 0xF not in delays:
-            raise MeasurementError(f"the mc words hold {word:04b}, not only 0000 and 1111")
-        if period.delay is not None:
-            delays[word & 0xF].append(period.delay)
-    lines = [figure("missing_edges", edges.missing_edges(periods))]
-    if delays[0b0000] and delays[0b1111]:
-        lines += [figure("delay_p0000_ns", np.mean(delays[0b0000]) * 1e9),
-                  figure("span_ps", (np.mean(delays[0b0000]) - np.mean(delays[0b1111])) * 1e12)]
+    """Span from the second of two equal periods of 0000 and of 1111."""
+    periods, pairs, settling = edges.bench_periods(record, vdd, vddd, vref, "mc", 2 * len(words.MC_PATTERNS))
+    delays = {}
+    for first, second in zip(pairs[0::2], pairs[1::2]):
+        if first[2] != second[2] or first[2] & 0xF not in words.MC_PATTERNS:
+            raise MeasurementError(f"the mc words hold {first[2] & 0xF:04b} then {second[2] & 0xF:04b}")
+        if second[3].delay is not None:
+            delays[second[2] & 0xF] = second[3].delay
+    lines = [figure("missing_edges", edges.missing_edges(periods)), figure("settling_step_ps", settling * 1e12)]
+    if sorted(delays) == sorted(words.MC_PATTERNS):
+        lines += [figure("delay_p0000_ns", delays[0b0000] * 1e9),
+                  figure("span_ps", (delays[0b0000] - delays[0b1111]) * 1e12)]
     return lines
 
 

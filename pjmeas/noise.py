@@ -7,10 +7,16 @@ ngspice has no periodic noise analysis, so each source is taken at a fixed opera
 the currents into RAMP through the ramp's integration window, the reset's sampled noise on
 RAMP and the comparator's input noise over the bandwidth of a crossing. The latch and
 buffer term is kT/C of the output load over the output slope, an estimate without .noise.
+
+The comparator is also taken along its decision (the window estimate): the noise current
+into its decision node, held at its transient voltage at each input level from the static
+trip to the output's trip, is integrated as charge and divided by the node's capacitance
+times its slew rate at the threshold. The jitter is the larger of the two totals.
 """
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -76,6 +82,45 @@ def scalars(path, names):
     return found
 
 
+WINDOW_LINE = re.compile(r"^window level (\d+) at (\S+) s: input (\S+) V node (\S+) V density (\S+) A/rtHz$")
+WINDOW_LEVELS = 8
+
+
+def window_levels(path):
+    """(moment, noise current density in A per root hertz) of each window level, in order."""
+    found = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if not line.startswith("window level"):
+            continue
+        match = WINDOW_LINE.match(line.strip())
+        if match is None:
+            raise MeasurementError(f"{path}: {line.strip()!r} is not a window level")
+        try:
+            found[int(match[1])] = (float(match[2]), float(match[5]))
+        except ValueError:
+            raise MeasurementError(f"{path}: {line.strip()!r} holds a word that is not a number") from None
+    if sorted(found) != list(range(WINDOW_LEVELS)):
+        raise MeasurementError(f"{path} holds window levels {sorted(found)}, not 0 to {WINDOW_LEVELS - 1}")
+    return [found[level] for level in range(WINDOW_LEVELS)]
+
+
+def window_jitter(levels, start, stop, capacitance, slew):
+    """Seconds rms from the decision node's noise current integrated as charge over start to stop.
+
+    Each level stands for an equal share of the window: sigma_Q^2 = 1/2 sum(S_i dt), S_i one-sided.
+    """
+    if not stop > start:
+        raise MeasurementError(f"the decision window runs from {start:.4g} to {stop:.4g} s")
+    if capacitance <= 0 or slew == 0:
+        raise MeasurementError(f"the decision node has {capacitance:.4g} F and a slew of {slew:.4g} V/s")
+    moments = [moment for moment, _ in levels]
+    if min(moments) < start or max(moments) > stop or moments != sorted(moments):
+        raise MeasurementError("the window levels are not in order inside the window")
+    share = (stop - start) / len(levels)
+    charge = math.sqrt(0.5 * sum(density ** 2 * share for _, density in levels))
+    return charge / (capacitance * abs(slew))
+
+
 def ramp_figures(record, vdd, vref):
     """(ramp length, slope at the crossing, crossing to comparator output) from a transient of one ramp.
 
@@ -108,7 +153,8 @@ def terms(folder, vdd, temperature):
     current = waves.read(folder / "noise_current.dat", "frequency")
     reset = waves.read(folder / "noise_reset.dat", "frequency")
     comparator = waves.read(folder / "noise_comp.dat", "frequency")
-    charging = scalars(folder / "run.log", ["charge_current"])["charge_current"]
+    printed = scalars(folder / "run.log", ["charge_current", "window_start", "window_stop", "window_slew", "window_cap"])
+    charging = printed["charge_current"]
     if charging <= 0:
         raise MeasurementError(f"the charging current is {charging:.4g} A")
 
@@ -117,10 +163,21 @@ def terms(folder, vdd, temperature):
         "current": current_jitter(current.columns["frequency"], current["onoise_spectrum"], length, charging),
         "comparator": math.sqrt(band_power(comparator.columns["frequency"], comparator["inoise_spectrum"],
                                            BAND[0], 1 / (2 * delay))) / slope,
+        "comparator_window": window_jitter(window_levels(folder / "run.log"), printed["window_start"],
+                                           printed["window_stop"], printed["window_cap"], printed["window_slew"]),
         "latch_buffer": math.sqrt(BOLTZMANN * (temperature + 273.15) / OUTPUT_LOAD) / output_slope(ramp, vdd),
     }
     return found, {"ramp_time_ns": length * 1e9, "slope_mv_per_ns": slope * 1e-6, "comp_delay_ns": delay * 1e9,
-                   "charge_current_ua": charging * 1e6}
+                   "charge_current_ua": charging * 1e6,
+                   "window_ns": (printed["window_stop"] - printed["window_start"]) * 1e9,
+                   "window_cap_ff": printed["window_cap"] * 1e15}
+
+
+def totals(found):
+    """Root sum of squares with the static comparator term, and with the window term, in seconds."""
+    common = [found[name] ** 2 for name in ("reset", "current", "latch_buffer")]
+    return (math.sqrt(sum(common) + found["comparator"] ** 2),
+            math.sqrt(sum(common) + found["comparator_window"] ** 2))
 
 
 def main():
@@ -130,9 +187,11 @@ def main():
     except (MeasurementError, KeyError, ValueError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
+    static, window = totals(found)
     lines = [figure(f"{name}_ps", value * 1e12) for name, value in found.items()]
     lines += [figure(name, value) for name, value in ramp.items()]
-    lines.append(figure("jitter_rms_ps", math.sqrt(sum(value ** 2 for value in found.values())) * 1e12))
+    lines += [figure("jitter_static_ps", static * 1e12), figure("jitter_window_ps", window * 1e12),
+              figure("jitter_rms_ps", max(static, window) * 1e12)]
     print("\n".join(lines))
     return 0
 

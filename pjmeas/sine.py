@@ -5,11 +5,10 @@
 
 import numpy as np
 
-from . import bench, edges
+from . import bench, edges, words
 from .waves import MeasurementError, average, figure
 
-SETTLING = 1
-TONE_PERIODS = 64
+TONE_PERIODS = words.TONE_PERIODS
 
 
 def tone(delays, phases):
@@ -31,13 +30,14 @@ def supply_power(record, start, stop):
 
 
 def measure(record, vdd, vddd, vref):
-    periods, pairs = edges.bench_periods(record, vdd, vddd, vref, "sine", SETTLING, TONE_PERIODS)
+    periods, pairs, settling = edges.bench_periods(record, vdd, vddd, vref, "sine", TONE_PERIODS)
     tone_periods = [period for *_, period in pairs]
     measured = [(index, period.delay) for index, _, _, period in pairs if period.delay is not None]
-    phases = [2 * np.pi * (index - SETTLING) / TONE_PERIODS for index, _ in measured]
+    phases = [2 * np.pi * (index - words.SETTLING) / TONE_PERIODS for index, _ in measured]
     amplitude, _ = tone([delay for _, delay in measured], phases)
     power = supply_power(record, tone_periods[0].start, tone_periods[-1].stop)
     return [figure("missing_edges", edges.missing_edges(periods)),
+            figure("settling_step_ps", settling * 1e12),
             figure("tone_pp_ps", 2 * amplitude * 1e12),
             figure("analog_mw", power * 1e3),
             figure("mean_ones", float(np.mean([period.ones for period in tone_periods])))]

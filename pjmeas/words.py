@@ -24,6 +24,19 @@ TRANSFER_PATTERNS = [
     0b1000, 0b0111, 0b0011, 0b1100, 0b0101, 0b1010, 0b0110, 0b1001,
 ]
 
+# The bias behind VBP's filter settles over about 6 periods, longer at ss_hot. Every bench
+# settles on a count-2 pattern, the mean count of the tone and of the pattern sweep.
+SETTLING = 40
+SETTLING_PATTERN = 0b0101
+
+# one period of the predecessor, then the pattern whose memory is measured
+MEMORY_PATTERN = 0b0101
+MEMORY_PREDECESSORS = (0b0000, 0b1111)
+
+MC_PATTERNS = (0b0000, 0b1111)
+
+POWERUP_PERIODS = 90
+
 TONE_PERIODS = 64
 TONE_AMPLITUDE = 0.8
 
@@ -38,26 +51,33 @@ def tone(count=TONE_PERIODS, amplitude=TONE_AMPLITUDE):
     return [clamp(math.floor(amplitude * full_scale * math.sin(2 * math.pi * n / count) + 0.5)) for n in range(count)]
 
 
+def doubled(patterns):
+    """Each pattern on two periods, so that the second follows a period of its own count."""
+    return [(PATTERN, pattern) for pattern in patterns for _ in range(2)]
+
+
 def words(bench):
-    """List of (mode, word) per period for the bench: transfer, sine or mc."""
+    """List of (mode, word) per period for the bench: transfer, sine, mc or powerup. Settling comes first."""
+    settling = [(PATTERN, SETTLING_PATTERN)] * SETTLING
     if bench == "transfer":
-        settling = [(PATTERN, 0b0000)] * 3
-        body = [(PATTERN, pattern) for pattern in TRANSFER_PATTERNS]
+        body = doubled(TRANSFER_PATTERNS)
+        for predecessor in MEMORY_PREDECESSORS:
+            body += [(PATTERN, predecessor), (PATTERN, MEMORY_PATTERN)]
         trailing = [(PATTERN, 0b0000)]
     elif bench == "sine":
-        settling = [(MODULATOR, 0)]
         body = [(MODULATOR, word) for word in tone()]
         trailing = [(MODULATOR, 0)]
     elif bench == "mc":
-        settling = [(PATTERN, 0b0000)]
-        body = [(PATTERN, 0b0000 if n % 2 == 0 else 0b1111) for n in range(6)]
+        body = doubled(MC_PATTERNS)
         trailing = [(PATTERN, 0b0000)]
+    elif bench == "powerup":
+        return [(PATTERN, SETTLING_PATTERN)] * (POWERUP_PERIODS + 1)
     else:
         raise ValueError(f"no word sequence for bench {bench!r}")
     return settling + body + trailing
 
 
-BENCHES = ("transfer", "sine", "mc")
+BENCHES = ("transfer", "sine", "mc", "powerup")
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-COSIM_BENCHES := transfer sine mc
+COSIM_BENCHES := transfer sine mc powerup
 COSIM_VVP     := $(COSIM_BENCHES:%=build/cosim/%.vvp)
 RTL_SOURCES   := rtl/pj_mod.sv
 

@@ -14,4 +14,8 @@ xlatch  VDDA VSSA SET CLR RST RSTB pj_latch
 
 * output clock
 xobuf   VDDA VSSA RST CLKOUT pj_obuf
+
+* wiring between blocks, which no extraction covers
+xwire_ramp RAMP VSSA cparasitic C=13f
+xwire_set  SET  VSSA cparasitic C=2f
 .ends pj_core

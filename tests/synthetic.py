@@ -29,10 +29,11 @@ def pulses(time, starts, width, level):
     return wave
 
 
-def record(steer_bits, delays, vdd=1.2, vddd=1.2, vref=0.4, power=0.12e-3, extra_edges=()):
+def record(steer_bits, delays, vdd=1.2, vddd=1.2, vref=0.4, power=0.12e-3, extra_edges=(), floor=1.6e-3, residual=0.0, idc=27e-6):
     """steer_bits[k] and delays[k] (None for no edge) of period k, counted from the first SYNC.
 
     The latch powers up set, so CLKOUT stays high through period 0 whatever delays[0] says.
+    RAMP rests at floor + residual while it is held in reset.
     """
     periods = len(delays)
     stop = RESET_TIME + (periods + 0.5) * PERIOD
@@ -53,7 +54,7 @@ def record(steer_bits, delays, vdd=1.2, vddd=1.2, vref=0.4, power=0.12e-3, extra
     releases = starts[1:] - SLOT / 2 + LATCH_DELAY / 2
     latch = pulses(time, [-EDGE], releases[0] + EDGE, vdd)
     comparator = np.zeros_like(time)
-    ramp = np.zeros_like(time)
+    ramp = np.full_like(time, floor + residual)
     for index, delay in enumerate(delays):
         if index == 0 or delay is None:
             continue
@@ -69,7 +70,7 @@ def record(steer_bits, delays, vdd=1.2, vddd=1.2, vref=0.4, power=0.12e-3, extra
     output = np.clip(output, 0, vdd)
 
     columns = {"time": time, "clk": clock, "sync": sync, "clr": clear, "steer": steer, "clkout": output,
-               "ramp": ramp, "set": comparator, "rst": latch, "vref": np.full_like(time, vref), "panalog": np.full_like(time, power)}
+               "ramp": ramp, "floor": np.full_like(time, floor), "idc": np.full_like(time, idc), "set": comparator, "rst": latch, "vref": np.full_like(time, vref), "panalog": np.full_like(time, power)}
     return waves.Record(columns)
 
 

@@ -15,8 +15,8 @@ def sine_record(amplitude, power=0.12e-3, drop=None):
     sequence = words.words("sine")
     count = len(sequence) + 2
     delays = [None] + [BASE] * (count - 1)
-    for index in range(len(sequence)):
-        delays[index + 1] = BASE + amplitude * np.sin(2 * np.pi * (index - sine.SETTLING) / 64 + 0.3)
+    for index in range(words.SETTLING, len(sequence)):
+        delays[index + 1] = BASE + amplitude * np.sin(2 * np.pi * (index - words.SETTLING) / 64 + 0.3)
     if drop is not None:
         delays[drop] = None
     steer = [(1, 0, 1, 0, 0, 0, 0, 0)] * count
@@ -34,7 +34,7 @@ def test_tone_peak_to_peak_is_twice_the_amplitude():
 
 
 def test_tone_fit_ignores_a_missing_edge_but_counts_it():
-    found = figures(sine.measure(sine_record(150e-12, drop=10), 1.2, 1.2, 0.4))
+    found = figures(sine.measure(sine_record(150e-12, drop=words.SETTLING + 10), 1.2, 1.2, 0.4))
     assert found["tone_pp_ps"] == pytest.approx(300, abs=0.5)
     assert found["missing_edges"] == 1
 

@@ -21,18 +21,15 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
 T {VBP unit copy, 1 uA} 70 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 -110 0 0 {name=RB1
 w=0.5e-6
-l=194.4e-6
+l=11.468e-6
 model=rppd
 body=VSSA
 spiceprefix=X
-b=0
+b=15
 m=1}
 C {lab_pin.sym} 20 -140 0 1 {name=l90 lab=VDDA}
 C {lab_pin.sym} 20 -80 0 1 {name=l91 lab=bias_source}
-T {100 kohm, as in the steered unit} 70 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 120 -60 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 120 -90 0 1 {name=l92 lab=bias_source}
-C {lab_pin.sym} 120 -30 0 1 {name=l93 lab=VSSA}
+T {100 kohm, as in the steered unit, 16 segments as drawn} 70 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MB2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=nbias}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=nbias}
@@ -123,30 +120,6 @@ C {lab_pin.sym} 1240 780 0 0 {name=l62 lab=amp}
 C {lab_pin.sym} 1280 810 0 1 {name=l63 lab=OUT}
 C {lab_pin.sym} 1280 780 0 1 {name=l64 lab=VDDA}
 T {strong PMOS raises the trip level} 1330 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 1 {name=l65 lab=amp}
-C {lab_pin.sym} 0 1070 0 1 {name=l66 lab=VSSA}
-T {wire} 70 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1040 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 420 1010 0 1 {name=l67 lab=tail}
-C {lab_pin.sym} 420 1070 0 1 {name=l68 lab=VSSA}
-T {wire} 490 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1040 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 840 1010 0 1 {name=l69 lab=mirror}
-C {lab_pin.sym} 840 1070 0 1 {name=l70 lab=VSSA}
-T {wire} 910 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1040 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1260 1010 0 1 {name=l71 lab=sense}
-C {lab_pin.sym} 1260 1070 0 1 {name=l72 lab=VSSA}
-T {wire} 1330 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 1 {name=l73 lab=pgate}
-C {lab_pin.sym} 0 1330 0 1 {name=l74 lab=VSSA}
-T {wire} 70 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1300 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 1 {name=l75 lab=OUT}
-C {lab_pin.sym} 420 1330 0 1 {name=l76 lab=VSSA}
-T {wire} 490 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=C8 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1270 0 1 {name=l94 lab=amp}
 C {lab_pin.sym} 840 1330 0 1 {name=l95 lab=VSSA}

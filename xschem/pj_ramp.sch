@@ -20,7 +20,3 @@ C {lab_pin.sym} 400 0 0 0 {name=l4 lab=RST}
 C {lab_pin.sym} 440 30 0 1 {name=l5 lab=VSSA}
 C {lab_pin.sym} 440 0 0 1 {name=l6 lab=VSSA}
 T {Ron 59 ohm at ss_hot, leaks 77 nA at ff_hot} 490 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 -30 0 1 {name=l7 lab=RAMP}
-C {lab_pin.sym} 840 30 0 1 {name=l8 lab=VSSA}
-T {RAMP route} 910 40 0 0 0.2 0.2 {}

@@ -10,11 +10,11 @@ pj_steer.sch  steered unit current cell
 T {degeneration} 100 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 180 -640 0 0 {name=R1
 w=0.5e-6
-l=194.4e-6
+l=18.785e-6
 model=rppd
 body=VSSA
 spiceprefix=X
-b=0
+b=9
 m=1}
 N 180 -670 180 -690 {lab=VDDA}
 C {lab_pin.sym} 180 -690 0 1 {name=l65 sig_type=std_logic lab=VDDA}
@@ -22,7 +22,8 @@ N 180 -610 180 -590 {lab=unit_source}
 C {lab_pin.sym} 180 -590 0 1 {name=l66 sig_type=std_logic lab=unit_source}
 T {100 kohm, 0.10 V at 1 uA, 27 times
 R6 of pj_mirror. It cuts the unit's
-thermal noise and its V_T mismatch.} 240 -660 0 0 0.2 0.2 {}
+thermal noise and its V_T mismatch.
+Folded in 10 segments (l, b as drawn).} 240 -660 0 0 0.2 0.2 {}
 C {iopin.sym} -120 -480 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -120 -440 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -120 -400 0 1 {name=p3 lab=VBP}
@@ -260,40 +261,3 @@ N 1020 300 1050 300 {lab=VSSA}
 C {lab_pin.sym} 1050 300 0 1 {name=l52 sig_type=std_logic lab=VSSA}
 T {M12, M13: same as M10, M11
 for equal edges} 860 370 0 0 0.2 0.2 {}
-T {wire loads} 100 480 0 0 0.3 0.3 {}
-T {estimated routing, 1 to 3 fF} 100 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 180 620 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-N 180 590 180 570 {lab=common}
-C {lab_pin.sym} 180 570 0 1 {name=l53 sig_type=std_logic lab=common}
-N 180 650 180 670 {lab=VSSA}
-C {lab_pin.sym} 180 670 0 1 {name=l54 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 360 620 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-N 360 590 360 570 {lab=mid}
-C {lab_pin.sym} 360 570 0 1 {name=l55 sig_type=std_logic lab=mid}
-N 360 650 360 670 {lab=VSSA}
-C {lab_pin.sym} 360 670 0 1 {name=l56 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 540 620 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-N 540 590 540 570 {lab=dump}
-C {lab_pin.sym} 540 570 0 1 {name=l57 sig_type=std_logic lab=dump}
-N 540 650 540 670 {lab=VSSA}
-C {lab_pin.sym} 540 670 0 1 {name=l58 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 720 620 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-N 720 590 720 570 {lab=RAMP}
-C {lab_pin.sym} 720 570 0 1 {name=l59 sig_type=std_logic lab=RAMP}
-N 720 650 720 670 {lab=VSSA}
-C {lab_pin.sym} 720 670 0 1 {name=l60 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 900 620 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-N 900 590 900 570 {lab=gate_ramp}
-C {lab_pin.sym} 900 570 0 1 {name=l61 sig_type=std_logic lab=gate_ramp}
-N 900 650 900 670 {lab=VSSA}
-C {lab_pin.sym} 900 670 0 1 {name=l62 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1080 620 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-N 1080 590 1080 570 {lab=gate_dump}
-C {lab_pin.sym} 1080 570 0 1 {name=l63 sig_type=std_logic lab=gate_dump}
-N 1080 650 1080 670 {lab=VSSA}
-C {lab_pin.sym} 1080 670 0 1 {name=l64 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1260 620 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-N 1260 590 1260 570 {lab=unit_source}
-C {lab_pin.sym} 1260 570 0 1 {name=l67 sig_type=std_logic lab=unit_source}
-N 1260 650 1260 670 {lab=VSSA}
-C {lab_pin.sym} 1260 670 0 1 {name=l68 sig_type=std_logic lab=VSSA}

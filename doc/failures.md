@@ -30,6 +30,9 @@ The failures are listed in the table below, oldest first.
 | 19 | Longer devices in the comparator's PMOS mirror raised its noise term | The mismatch between the two copies moved the balance of `amp` at the noise operating point, and the second stage's gain fell there | The PMOS mirror stays at 4u/0.5u |
 | 20 | The 64u/0.25u input pair added about 8 fF to RAMP | Triode charge of the RAMP-side device while RAMP is low | The MIM was trimmed from 24.15 to 24.04 µm, and RAMP totals 0.99 pF at tt |
 | 21 | The noise bench credited the 40 fF on the decision node with too much | Its t_d ran from the VREF crossing to the latch output, which includes the latch and inverter, so the band was too narrow | t_d ends at the comparator's output (SET). The estimate at ss_hot rose from 12.8 to 13.7 ps |
+| 22 | The transfer table bent and its steps ran from 110 to 77 ps at tt | The benches measured after 3 settling periods while VBP's filter settles over about 6 periods, and each pattern followed one of another count | 40 settling periods on pattern 0101, each pattern measured on the second of two equal periods, and every bench fails when its last two settling periods differ by more than 0.05 ps (-0.017 ps at tt and -0.034 ps at ss_hot with 38 periods) |
+| 23 | The reset residual read 245 µV at tt | It was read at CLR's mid-swing, where CLR's edge already couples into RAMP and the latch turns the switch off | It is read 0.1 ns before CLR starts to rise: 3.8 µV at tt, 4.9 µV at ss_hot |
+| 24 | The jitter row read 17.8 ps at ss_hot once the comparator was taken along its decision | The noise current into `amp`, integrated over the 2.1 ns from the static trip to the output's trip, is larger than the input noise over 1/(2 t_d) at the static trip: 16.1 ps against 11.4 ps | Tail, input pair and diode loads doubled, copies left at 18u (0.75 of the loads) and the MIM on `amp` raised to 80 fF (attempts 4 to 7 below) |
 
 ## 2 Attempts at missed limits
 
@@ -42,9 +45,13 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | mismatch_edges | 2 | Comparator with diode loads on both halves (failure 10) | no missing edge in 30 samples at ss_cold or at ss_hot, so the row is met | `signoff sim ... mc --samples 30`, schematic |
 | jitter | 2 | Comparator with diode loads on both halves, about 140 µA, MIM at 0.88 pF, and mirror units with source resistors and a filtered VBP | 15.32 ps (ss_cold) to 24.94 ps (ss_hot). At ss_hot the comparator term is 23.7 ps and the current term 7.1 ps | `signoff sim ... noise`, schematic |
 | jitter | 3 | Input pair 64u/0.25u (same gate area, gm/I of 17 to 21 per volt), 64 µA tail, copies of 1.5x, 40 fF on `amp`, MIM at 0.87 pF | 8.67 ps (ss_cold) to 12.83 ps (ss_hot), so the row is met. At ss_hot the comparator term is 10.3 ps and the current term 7.1 ps. With the bench's delay ending at the comparator output (failure 21) the same cells give 9.01 to 13.71 ps | `signoff run`, schematic |
+| jitter | 4 | Comparator of attempt 3 taken along its decision (window estimate, failure 24) | 13.0 ps (ss_cold) to 17.8 ps (ss_hot). At ss_hot the window term is 16.1 ps, the static term 11.4 ps and the current term 7.1 ps | `signoff sim ... noise`, schematic |
+| jitter | 5 | Tail, pair and diode loads doubled (128 µA), copies at 0.75 of the loads, 40 fF on `amp` | 17.0 ps at ss_hot, window term 15.0 ps | `signoff sim ... noise`, schematic |
+| jitter | 6 | Every comparator device and the MIM on `amp` scaled by 1.5, or by 2 | 15.1 ps at ss_hot for 1.5. 14.0 ps at ss_hot for 2, but the tone run draws 0.510 mW at tt against 0.5 mW | `signoff sim ... noise` and `... sine`, schematic |
+| jitter | 7 | Attempt 5 with 80 fF on `amp` (MIM 7.07 µm square) | 10.6 ps (ss_cold) to 14.4 ps (ss_hot), so the row is met on the schematic. Window term 12.0 ps at ss_hot | `signoff sim ... noise`, schematic |
 
-Trials of attempt 3 at ss_hot, each on the whole circuit with the noise bench, are given
-in the table below (comparator term, then total).
+Trials of attempt 3 at ss_hot, each on the whole circuit with the noise bench as it was
+then (static estimate only), are given in the table below (comparator term, then total).
 
 | Trial | Comparator | Total |
 |---|---|---|
@@ -69,3 +76,25 @@ copies (0.83 ns at ss_cold) left the noise bench's operating point at a rail.
 The comparator term of the jitter row falls with a longer delay, since the bench
 integrates its input noise up to 1/(2 t_d). With equal mirrors in the first-cut
 comparator it was 13.5 ps at ss_hot, but the delay rose to 4.3 ns.
+
+Trials of attempts 5 to 7 at ss_hot, each on the whole circuit with the window estimate, are
+given in the table below (window term, total, and the comparator's delay from the noise
+bench at ss_cold).
+
+| Trial | Window term | Total | Delay at ss_cold |
+|---|---|---|---|
+| attempt 4, as landed | 16.1 ps | 17.8 ps | 1.71 ns |
+| copies at 1.0 instead of 1.5 | 15.7 ps | 17.5 ps | 2.02 ns |
+| MIM on `amp` 80 fF alone | 13.2 ps | 15.3 ps | not run |
+| tail, pair and loads doubled | 15.0 ps | 17.0 ps | not run |
+| same, 61 fF MIM | 13.1 ps | 15.3 ps | 2.03 ns |
+| same, PMOS mirror at L = 1 µm | 14.0 ps | 16.0 ps | 2.03 ns |
+| tail, pair and loads doubled, 68 fF MIM | 12.7 ps | 15.0 ps | 2.10 ns |
+| everything scaled by 1.5, 77 fF MIM | 12.9 ps | 15.1 ps | 1.91 ns |
+| everything scaled by 2, 108 fF MIM | 11.6 ps | 14.0 ps | 2.02 ns |
+| tail, pair and loads doubled, 80 fF MIM (final) | 12.0 ps | 14.4 ps | 2.24 ns |
+
+A longer decision lowers the window term, since the noise charge grows with the square root
+of the window while the slew at the threshold grows with the window itself. The delay at
+ss_cold limits how far this can go, because the reset must still settle RAMP before the
+next release.
