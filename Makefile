@@ -33,8 +33,10 @@ build/spice/%.spice: xschem/%.sch
 layouts: $(LAYOUTS)
 
 # Magic writes rppd without EXTBlock, so layout/extblock.py adds it to the GDS.
+# Magic exits 0 after a Tcl error, so the old GDS is removed first and its absence fails.
 build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p $(@D)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
 		|| { tail -30 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$<: no $@ written"; tail -30 build/layout/$*.log; exit 1; }
@@ -50,9 +52,16 @@ pytest:
 
 test: pytest rtl-test
 
+# the configurations run side by side, each into its own log
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: all test signoff
 	@echo "== open items (signoff/pending)"; cat signoff/pending

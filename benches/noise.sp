@@ -82,7 +82,9 @@ wrdata noise_reset.dat onoise_spectrum
 dc vinp 0.30 0.45 0.0005
 let excess = v(set_comp) - v(vdda) / 2
 meas dc trip_volts when excess=0 rise=1
+meas dc inverter_trip find v(xcomp.amp) when excess=0 rise=1
 set trip = "$&trip_volts"
+set threshold = "$&inverter_trip"
 alter vinp dc = trip_volts
 noise v(xcomp.amp) vinp dec 20 1e4 1e10
 setplot noise5
@@ -94,17 +96,12 @@ let amp = v(xcomp_ramp.amp)
 let amp_slope = deriv(amp)
 wrdata noise_ramp.dat ramp set rst clkout vref amp
 
-* decision window: from the static trip to the comparator output at half supply
-let half = v(vdda)[0] / 2
+* decision window: from the static trip to amp crossing the inverter's trip
 meas tran window_start when v(ramp)=$trip rise=1
-meas tran window_stop when v(set)=$&half rise=1
+meas tran window_stop when amp=$threshold fall=1
 meas tran window_slew find amp_slope at=$&window_stop
-meas tran window_threshold find amp at=$&window_stop
-let window_frequency = 1 / (2 * (window_stop - window_start))
-set frequency = "$&window_frequency"
 set start = "$&window_start"
 set stop = "$&window_stop"
-set threshold = "$&window_threshold"
 
 * noise current into the held decision node at each level
 foreach level 0 1 2 3 4 5 6 7
@@ -117,12 +114,14 @@ foreach level 0 1 2 3 4 5 6 7
   set node = "$&node_level"
   alter vinp_window dc = $input
   alter vamp_window dc = $node
-  noise v(sense_window) vinp_window lin 1 $frequency $frequency
-  let window_density = onoise_spectrum
-  echo window level $level at $at s: input $input V, node $node V, density $&window_density A/rtHz
+  noise v(sense_window) vinp_window dec 20 1e4 1e10
+  setplot previous
+  set window_file = noise_window_{$level}.dat
+  wrdata $window_file onoise_spectrum
+  echo window level $level at $at s: input $input V node $node V
 end
 
-* capacitance of the decision node at the threshold, with the input where the output trips
+* capacitance of the decision node at the threshold, with the input where it is crossed
 setplot $ramp_plot
 meas tran input_level find v(ramp) at=$stop
 alter vinp_window dc = $&input_level

@@ -292,3 +292,144 @@ way. The findings are listed in the table below with what was done about each.
 The review found the headroom at ss_cold, ss_hot, fs_cold and sf_cold, the offset
 under mismatch (2.25 mV sigma at ss_hot), the recovery after the reset, the tail
 bias's power-up and the RAMP capacitance sound.
+
+7 Repairs after the review of the first circuit
+===============================================
+
+The first circuit was reviewed again after it landed (findings 11 to 18 of the plan's
+review). The cases in the table below were repaired, and the drawn ramp, steered cell and
+comparator are simulated from their extracted netlists in every whole-circuit bench. The
+figures come from one ``signoff run`` of every configuration unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 56
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix, and the test or run that covers it
+   * - R1
+     - The transfer, sine and mc benches measured after 3, 1 and 1 periods while the
+       bias settles over about 6 periods, so the transfer table bent (steps of 110 to
+       77 ps at tt) and the mc span carried a start-up transient (findings 11, 15).
+     - serious
+     - Every bench settles for 40 periods on pattern 0101, the mean count of the tone,
+       and fails when its last two settling periods differ by more than 0.05 ps
+       (``settling_step_ps``: @SETTLE@). Transfer measures each pattern on the second
+       of two equal periods and prints the memory apart. ``tests/test_transfer.py``
+       holds an unsettled record, a memory in the first period of each pair and a
+       memory after 1111 to known answers.
+   * - R2
+     - The count law's bow and the one-period memory had no row, and the steered
+       cell's charge per run was shown at one corner only (findings 14, 16).
+     - serious
+     - Own rows count_law_bow (at most 3 ps, with the charge per run at its 0.015 fC
+       budget the second harmonic stays below -40 dBc) and memory (at most 2 ps) on the
+       transfer bench at every corner: @BOW@ and @MEMORY@. The drawn steered cell's
+       configuration holds its charge per run at four corners and three RAMP levels
+       (row steer_run_charge, 0.0101 to 0.0159 fC, open at tt and ss_hot).
+   * - R3
+     - The jitter row took the comparator at its static trip, while it decides with
+       RAMP about 31 mV above VREF (finding 13, D1 and D2).
+     - serious
+     - The noise bench adds the window estimate: the decision node is held at its
+       transient voltage at 8 input levels from the static trip to the inverter's
+       trip, each level's noise current is integrated as charge through the window,
+       and the charge is divided by the node's capacitance times its slew at the
+       inverter's trip. The row prints the larger of the two totals on the extracted
+       comparator: @JITTER@. The row is open. Attempts 4 to 9 in ``doc/failures.md``
+       show the trade: a decision long enough to meet the row leaves the reset too
+       short at ss_cold.
+   * - R4
+     - The reset rows could both pass with RAMP not reset (finding 18).
+     - minor
+     - Own row reset_residual on the transfer bench at every corner: RAMP against a
+       second ramp block held in reset with its own I_DC, 0.1 ns before CLR rises,
+       at most 100 µV (@RESIDUAL@). reset_time and reset_on_resistance are kept.
+   * - R5
+     - No run started from zero supply or drew IREF through a transistor (C3, C5).
+     - minor
+     - ``make powerup`` ramps both supplies from zero in 100 ns with IREF drawn by an
+       NMOS mirror and records the time to a delay within 1 ps of its settled value
+       in ``doc/powerup.md``: @POWERUP@.
+   * - R6
+     - No block had been run at the crossings of the ranges.
+     - minor
+     - ``make crossings`` runs each drawn block's own bench, the headroom bench and the
+       transfer bench at six crossings (slow and cold at 1.32 V, fast and hot at 1.08 V,
+       and slow or fast transistors against the other side's passives) and records
+       every row, misses too, in ``doc/crossings.md``: @CROSSINGS@.
+   * - R7
+     - The kit's traps for Magic (finding 17): rppd without EXTBlock, bar contacts,
+       folded resistors whose length the schematic must copy, a guarded MIM.
+     - blocks layout
+     - ``layout/extblock.py`` adds EXTBlock to every GDS, the scripts use ``bar 0``,
+       draw the generator's length that extracts as the schematic's and leave the MIMs
+       unguarded. Each drawn block passes DRC and LVS in its own configuration of kind
+       analog, with one row on that block alone (ramp_capacitance, steer_run_charge,
+       comp_delay). RAMP totals @RAMPCAP@ at the wcs corners (row
+       ramp_total_capacitance, at most 1.10 pF). The planted layout fault (a missing
+       gate via in ``layout/pj_ramp.tcl``) is caught by LVS.
+
+Findings 12, 14 and 16 also bind the real-number model and its harmonic rows, which are not
+built yet and stay in ``signoff/pending``.
+
+8 Review of the repairs
+=======================
+
+The repairs were reviewed by reading, arithmetic and short runs in a copy of the project,
+apart from their design, while the comparator's decision node was being raised to 78 fF.
+The findings are listed in the table below with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 48
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix, and the test or run that covers it
+   * - E1
+     - A PWL slot clock with a repeat, tried against the release wander of failure 26,
+       made a false CLK edge at 150 ns, so one SYNC interval read 17.5 ns and the
+       transfer bench stopped at ss_cold.
+     - serious
+     - The clock is a pulse again, and a second pulse source only adds time points on
+       either side of half the supply at every CLK edge. The measurement already fails a
+       record whose SYNC pulses are not one period apart, which is how it was found.
+   * - E2
+     - The window estimate took one density per level at 1/(2T), where the spectrum has
+       already fallen, and the slew 0.44 ns after ``amp`` crosses the inverter's trip,
+       so it read 2.4 ps low at ss_hot.
+     - serious
+     - Each level's whole spectrum is integrated through the window and the slew is
+       taken at the inverter's static trip. ``tests/test_noise.py`` holds a falling
+       spectrum to more than its density at 1/(2T).
+   * - E3
+     - The models configuration simulated the comparator and steered cell from their
+       schematics.
+     - serious
+     - All three drawn blocks carry their layout key, and the run notes only pj_mirror,
+       pj_latch, pj_obuf and the kit buffer as schematics.
+   * - E4
+     - CI would take about 33 minutes on 8 cores, mostly the 60 mismatch runs, 87% of
+       whose periods are settling.
+     - medium
+     - The configurations now run side by side. The measured time of the whole check
+       is @CITIME@. Not fixed otherwise.
+   * - E5
+     - The planted I_DC fault was caught only because the transfer post stopped on a
+       missing settling edge.
+     - low
+     - A record with missing edges is counted, not stopped, and the fault is aimed at
+       function_corners (missing_edges).
+   * - E6
+     - comp_delay's limit was raised from 2.2 to 2.5 ns with the 78 fF decision node.
+     - low
+     - The decision node is back at 40 fF and the limit at 2.2 ns (2.01 ns at ss_cold).
+
+The review found the reset at ss_cold with the schematic's 78 fF sound (1.62 ns, 14 µV),
+the definitions of the residual, RAMP capacitance, memory and settling able to fail on a
+broken circuit, and the new clock edge's slope equal to the old one. The extracted 78 fF
+comparator was found too slow afterwards (attempt 8).

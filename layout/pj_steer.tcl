@@ -6,9 +6,11 @@
 set cell    pj_steer
 set gds     build/layout/$cell.gds
 
-# source resistor, folded by the generator (copied into the schematic)
+# Source resistor in ten segments. Magic extracts each segment 0.59 um shorter
+# than the generator's l, so 19.38 um is drawn for the schematic's 18.785 um.
+# Keep l on the 10 nm grid: an odd 5 nm length extracts with a different loss.
 set res_w   0.5
-set res_l   18.785
+set res_l   19.38
 set res_nf  10
 
 # switch pair and driver columns share one pitch, so both gate wires are equal

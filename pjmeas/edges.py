@@ -98,21 +98,36 @@ def pair(periods, sequence):
     return pairs
 
 
+def ramp_crossing(record, period, vref):
+    """Time from the period's start to RAMP's last rise through VREF before its edge, or None."""
+    if period.delay is None:
+        return None
+    time = record.time
+    inside = (time >= period.start) & (time <= period.edges[0])
+    rising = crossings(time[inside], record["ramp"][inside] - vref, 0.0)
+    return float(rising[-1]) - period.start if rising.size else None
+
+
 def bench_periods(record, vdd, vddd, vref, bench, count):
     """The periods of a bench's record, the pairs of the count words after its settling words,
-    and the change of delay between the last two settling periods in seconds.
+    and the change of RAMP's crossing of VREF between the last two settling periods in seconds.
 
+    Settling is judged on the crossing, which the bias moves, because the output edge also
+    carries about 0.1 ps of the simulator's own scatter through the comparator's decision.
     A record whose last two settling periods differ by more than SETTLED fails, since its bias
-    has not settled and every delay after it would carry the start-up transient.
+    has not settled and every delay after it would carry the start-up transient. Where either
+    of them gave no edge the change is None: the missing edges are counted, and no delay of
+    such a record can pass.
     """
     periods = cut(record, vdd, vddd, vref)
     found = pair(periods, words.words(bench))
-    settling = [period.delay for index, _, _, period in found if words.SETTLING - 2 <= index < words.SETTLING]
-    if len(settling) != 2 or None in settling:
-        raise MeasurementError("the last two settling periods must each give one edge")
-    step = settling[1] - settling[0]
-    if abs(step) > SETTLED:
-        raise MeasurementError(f"the delay moves by {step * 1e12:.3f} ps between the last two settling periods, "
+    settling = [ramp_crossing(record, period, vref) for index, _, _, period in found
+                if words.SETTLING - 2 <= index < words.SETTLING]
+    if len(settling) != 2:
+        raise MeasurementError("the record lacks the last two settling periods")
+    step = None if None in settling else settling[1] - settling[0]
+    if step is not None and abs(step) > SETTLED:
+        raise MeasurementError(f"RAMP's crossing moves by {step * 1e12:.3f} ps between the last two settling periods, "
                                f"more than {SETTLED * 1e12:g} ps, so the bias has not settled")
     pairs = [item for item in found if words.SETTLING <= item[0] < words.SETTLING + count]
     if len(pairs) < count:

@@ -16,7 +16,9 @@ def measure(record, vdd, vddd, vref):
             raise MeasurementError(f"the mc words hold {first[2] & 0xF:04b} then {second[2] & 0xF:04b}")
         if second[3].delay is not None:
             delays[second[2] & 0xF] = second[3].delay
-    lines = [figure("missing_edges", edges.missing_edges(periods)), figure("settling_step_ps", settling * 1e12)]
+    lines = [figure("missing_edges", edges.missing_edges(periods))]
+    if settling is not None:
+        lines.append(figure("settling_step_ps", settling * 1e12))
     if sorted(delays) == sorted(words.MC_PATTERNS):
         lines += [figure("delay_p0000_ns", delays[0b0000] * 1e9),
                   figure("span_ps", (delays[0b0000] - delays[0b1111]) * 1e12)]

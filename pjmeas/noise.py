@@ -10,8 +10,9 @@ buffer term is kT/C of the output load over the output slope, an estimate withou
 
 The comparator is also taken along its decision (the window estimate): the noise current
 into its decision node, held at its transient voltage at each input level from the static
-trip to the output's trip, is integrated as charge and divided by the node's capacitance
-times its slew rate at the threshold. The jitter is the larger of the two totals.
+trip to the inverter's trip, is integrated as charge through the window of the decision and
+divided by the node's capacitance times its slew rate at the inverter's trip. The jitter is
+the larger of the two totals.
 """
 
 import math
@@ -47,12 +48,20 @@ def band_power(frequency, density, low, high):
     return float(np.trapezoid(values, grid))
 
 
-def current_jitter(frequency, current_density, length, current):
-    """Seconds rms from the noise current into RAMP over a ramp of length seconds charged by current."""
+def window_charge(frequency, current_density, length):
+    """Coulombs rms of a noise current, in amperes per root hertz, integrated over length seconds."""
+    frequency, current_density = np.asarray(frequency, float), np.asarray(current_density, float)
+    if frequency[0] > BAND[0] * 1.001 or frequency[-1] < BAND[1] * 0.999:
+        raise MeasurementError(f"the spectrum covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                               f"not {BAND[0]:.3g} to {BAND[1]:.3g} Hz")
     grid = np.geomspace(*BAND, 4000)
     density = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(current_density, 1e-300))))
-    charge = math.sqrt(float(np.trapezoid(density ** 2 * window_gain(grid, length) * length ** 2, grid)))
-    return charge / current
+    return math.sqrt(float(np.trapezoid(density ** 2 * window_gain(grid, length) * length ** 2, grid)))
+
+
+def current_jitter(frequency, current_density, length, current):
+    """Seconds rms from the noise current into RAMP over a ramp of length seconds charged by current."""
+    return window_charge(frequency, current_density, length) / current
 
 
 def output_slope(record, vdd):
@@ -82,43 +91,56 @@ def scalars(path, names):
     return found
 
 
-WINDOW_LINE = re.compile(r"^window level (\d+) at (\S+) s: input (\S+) V node (\S+) V density (\S+) A/rtHz$")
+WINDOW_LINE = re.compile(r"^window level (\d+) at (\S+) s: input (\S+) V node (\S+) V$")
 WINDOW_LEVELS = 8
 
 
-def window_levels(path):
-    """(moment, noise current density in A per root hertz) of each window level, in order."""
+def window_levels(folder):
+    """(moment, record of the noise current spectrum) of each window level, in order."""
+    folder = Path(folder)
     found = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
+    for line in (folder / "run.log").read_text(errors="replace").splitlines():
         if not line.startswith("window level"):
             continue
         match = WINDOW_LINE.match(line.strip())
         if match is None:
-            raise MeasurementError(f"{path}: {line.strip()!r} is not a window level")
+            raise MeasurementError(f"{folder / 'run.log'}: {line.strip()!r} is not a window level")
         try:
-            found[int(match[1])] = (float(match[2]), float(match[5]))
+            moment = float(match[2])
         except ValueError:
-            raise MeasurementError(f"{path}: {line.strip()!r} holds a word that is not a number") from None
+            raise MeasurementError(f"{folder / 'run.log'}: {line.strip()!r} has a moment that is not a number") from None
+        found[int(match[1])] = (moment, waves.read(folder / f"noise_window_{match[1]}.dat", "frequency"))
     if sorted(found) != list(range(WINDOW_LEVELS)):
-        raise MeasurementError(f"{path} holds window levels {sorted(found)}, not 0 to {WINDOW_LEVELS - 1}")
+        raise MeasurementError(f"{folder / 'run.log'} holds window levels {sorted(found)}, not 0 to {WINDOW_LEVELS - 1}")
     return [found[level] for level in range(WINDOW_LEVELS)]
 
 
-def window_jitter(levels, start, stop, capacitance, slew):
+def window_spectra(folder, start, stop):
+    """(frequency, density) of each window level, after checking that its moments lie in the window."""
+    levels = window_levels(folder)
+    moments = [moment for moment, _ in levels]
+    if min(moments) < start or max(moments) > stop or moments != sorted(moments):
+        raise MeasurementError("the window levels are not in order inside the window")
+    return [(record.columns["frequency"], record["onoise_spectrum"]) for _, record in levels]
+
+
+def window_jitter(spectra, start, stop, capacitance, slew):
     """Seconds rms from the decision node's noise current integrated as charge over start to stop.
 
-    Each level stands for an equal share of the window: sigma_Q^2 = 1/2 sum(S_i dt), S_i one-sided.
+    spectra holds (frequency, density in amperes per root hertz) of each level, each standing for
+    an equal share of the window, so their mean power density is integrated through the window.
     """
     if not stop > start:
         raise MeasurementError(f"the decision window runs from {start:.4g} to {stop:.4g} s")
     if capacitance <= 0 or slew == 0:
         raise MeasurementError(f"the decision node has {capacitance:.4g} F and a slew of {slew:.4g} V/s")
-    moments = [moment for moment, _ in levels]
-    if min(moments) < start or max(moments) > stop or moments != sorted(moments):
-        raise MeasurementError("the window levels are not in order inside the window")
-    share = (stop - start) / len(levels)
-    charge = math.sqrt(0.5 * sum(density ** 2 * share for _, density in levels))
-    return charge / (capacitance * abs(slew))
+    if not spectra:
+        raise MeasurementError("the decision window holds no level")
+    frequency = np.asarray(spectra[0][0], float)
+    if any(len(level) != len(frequency) or not np.allclose(level, frequency) for level, _ in spectra):
+        raise MeasurementError("the window levels' spectra are not on one frequency grid")
+    mean = np.sqrt(np.mean([np.asarray(density, float) ** 2 for _, density in spectra], axis=0))
+    return window_charge(frequency, mean, stop - start) / (capacitance * abs(slew))
 
 
 def ramp_figures(record, vdd, vref):
@@ -163,8 +185,9 @@ def terms(folder, vdd, temperature):
         "current": current_jitter(current.columns["frequency"], current["onoise_spectrum"], length, charging),
         "comparator": math.sqrt(band_power(comparator.columns["frequency"], comparator["inoise_spectrum"],
                                            BAND[0], 1 / (2 * delay))) / slope,
-        "comparator_window": window_jitter(window_levels(folder / "run.log"), printed["window_start"],
-                                           printed["window_stop"], printed["window_cap"], printed["window_slew"]),
+        "comparator_window": window_jitter(window_spectra(folder, printed["window_start"], printed["window_stop"]),
+                                           printed["window_start"], printed["window_stop"], printed["window_cap"],
+                                           printed["window_slew"]),
         "latch_buffer": math.sqrt(BOLTZMANN * (temperature + 273.15) / OUTPUT_LOAD) / output_slope(ramp, vdd),
     }
     return found, {"ramp_time_ns": length * 1e9, "slope_mv_per_ns": slope * 1e-6, "comp_delay_ns": delay * 1e9,

@@ -15,7 +15,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import edges, sine  # noqa: E402
+from . import edges, sine, words  # noqa: E402
 from .waves import MeasurementError, read  # noqa: E402
 
 CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_hot": 1.32}
@@ -42,21 +42,21 @@ def transfer_plot(run, out):
     axes.set_xticks(range(5))
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("Transfer, 16 patterns, schematic", fontsize=9)
+    axes.set_title("Transfer, 16 patterns, ramp, steered cell and comparator extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "transfer.png")
 
 
 def tone_plot(run, out):
     record = read(run / "spec" / "sine" / "tt" / "sine.dat")
-    _, pairs = edges.bench_periods(record, CORNERS["tt"], CORNERS["tt"], 0.4, "sine", sine.SETTLING, sine.TONE_PERIODS)
+    _, pairs, _ = edges.bench_periods(record, CORNERS["tt"], CORNERS["tt"], 0.4, "sine", sine.TONE_PERIODS)
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    axes.plot([index - sine.SETTLING for index, *_ in pairs],
+    axes.plot([index - words.SETTLING for index, *_ in pairs],
               [period.delay * 1e9 if period.delay else float("nan") for *_, period in pairs], ".-", ms=4)
     axes.set_xlabel("output period")
     axes.set_ylabel("edge delay (ns)")
     axes.grid(alpha=0.3)
-    axes.set_title("80% tone at 1/64 of the output rate, tt, schematic", fontsize=9)
+    axes.set_title("80% tone at 1/64 of the output rate, tt, drawn blocks extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "tone.png")
 

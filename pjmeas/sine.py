@@ -37,7 +37,7 @@ def measure(record, vdd, vddd, vref):
     amplitude, _ = tone([delay for _, delay in measured], phases)
     power = supply_power(record, tone_periods[0].start, tone_periods[-1].stop)
     return [figure("missing_edges", edges.missing_edges(periods)),
-            figure("settling_step_ps", settling * 1e12),
+            *([] if settling is None else [figure("settling_step_ps", settling * 1e12)]),
             figure("tone_pp_ps", 2 * amplitude * 1e12),
             figure("analog_mw", power * 1e3),
             figure("mean_ones", float(np.mean([period.ones for period in tone_periods])))]

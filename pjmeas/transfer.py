@@ -31,39 +31,37 @@ def span(delays):
     return delays[0b0000] - delays[0b1111]
 
 
+def counts(delays, figure_name):
+    """Delays grouped by the count of ones of their pattern, every count from 0 to 4 present."""
+    found = {}
+    for word, delay in delays.items():
+        found.setdefault(edges.pattern_count(word), []).append(delay)
+    if sorted(found) != [0, 1, 2, 3, 4]:
+        raise MeasurementError(f"the {figure_name} needs patterns of every count from 0 to 4, not {sorted(found)}")
+    return found
+
+
 def least_step(delays):
     """Least (delay of any count-k pattern) - (delay of any count-k+1 pattern), k from 0 to 3."""
-    by_count = {}
-    for word, delay in delays.items():
-        by_count.setdefault(edges.pattern_count(word), []).append(delay)
-    if sorted(by_count) != [0, 1, 2, 3, 4]:
-        raise MeasurementError(f"the step needs patterns of every count from 0 to 4, not {sorted(by_count)}")
+    by_count = counts(delays, "step")
     return min(min(by_count[count]) - max(by_count[count + 1]) for count in range(4))
 
 
 def bow(delays):
     """Largest deviation of a count's mean delay from the line through counts 0 and 4, in seconds."""
-    by_count = {}
-    for word, delay in delays.items():
-        by_count.setdefault(edges.pattern_count(word), []).append(delay)
-    if sorted(by_count) != [0, 1, 2, 3, 4]:
-        raise MeasurementError(f"the bow needs patterns of every count from 0 to 4, not {sorted(by_count)}")
-    means = {count: float(np.mean(found)) for count, found in by_count.items()}
+    means = {count: float(np.mean(found)) for count, found in counts(delays, "bow").items()}
     return max(abs(means[count] - (means[0] + (means[4] - means[0]) * count / 4)) for count in (1, 2, 3))
 
 
 def memory(pairs):
-    """Delay of the memory pattern after each predecessor, in seconds, from (predecessor, pattern) pairs."""
+    """Delay of the memory pattern after each predecessor that gave one edge, in seconds."""
     found = {}
     for first, second in zip(pairs[0::2], pairs[1::2]):
         predecessor, pattern, period = first[2] & 0xF, second[2] & 0xF, second[3]
         if pattern != words.MEMORY_PATTERN or predecessor not in words.MEMORY_PREDECESSORS:
             raise MeasurementError(f"the memory periods hold {predecessor:04b} then {pattern:04b}")
-        if period.delay is None:
-            raise MeasurementError(f"pattern {pattern:04b} after {predecessor:04b} gave no single edge")
-        found[predecessor] = period.delay
-    if sorted(found) != sorted(words.MEMORY_PREDECESSORS):
-        raise MeasurementError("the record lacks a memory period")
+        if period.delay is not None:
+            found[predecessor] = period.delay
     return found
 
 
@@ -131,8 +129,9 @@ def measure(record, vdd, vddd, vref):
     timing = ramp_timing(record, measured, vdd, vref)
 
     latch_delays = [delay for *_, delay in timing if delay is not None]
-    lines = [figure("missing_edges", edges.missing_edges(periods)),
-             figure("settling_step_ps", settling * 1e12)]
+    lines = [figure("missing_edges", edges.missing_edges(periods))]
+    if settling is not None:
+        lines.append(figure("settling_step_ps", settling * 1e12))
     if timing:
         lines.append(figure("margin_ns", min(release - end for end, _, release, _ in timing) * 1e9))
         lines.append(figure("reset_time_ns", min(release - latched for _, latched, release, _ in timing) * 1e9))
@@ -147,8 +146,9 @@ def measure(record, vdd, vddd, vref):
         lines += [figure("span_ps", span(delays) * 1e12), figure("min_step_ps", least_step(delays) * 1e12),
                   figure("bow_ps", bow(delays) * 1e12)]
     after = memory(memory_pairs)
-    change = after[0b1111] - after[0b0000]
-    lines += [figure("memory_signed_ps", change * 1e12), figure("memory_ps", abs(change) * 1e12)]
+    if sorted(after) == sorted(words.MEMORY_PREDECESSORS):
+        change = after[0b1111] - after[0b0000]
+        lines += [figure("memory_signed_ps", change * 1e12), figure("memory_ps", abs(change) * 1e12)]
     return lines
 
 

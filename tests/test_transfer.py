@@ -177,14 +177,22 @@ def test_unsettled_record_fails(step):
         transfer.measure(transfer_record(linear, offsets={words.SETTLING - 1: step}), 1.2, 1.2, 0.4)
 
 
-def test_missing_settling_edge_fails():
-    def missing(word):
-        return linear(word)
-
-    record = transfer_record(missing, offsets={})
+def test_record_without_edges_counts_them_all():
+    """A circuit that gives no edge at all is counted, not a crash, and prints no delay figure."""
+    record = transfer_record(linear)
     record.columns["clkout"][:] = 0
-    with pytest.raises(MeasurementError, match="settling"):
-        transfer.measure(record, 1.2, 1.2, 0.4)
+    found = measured(record)
+    assert found["missing_edges"] >= len(words.words("transfer"))
+    assert not {"settling_step_ps", "span_ps", "margin_ns", "memory_ps", "bow_ps"} & set(found)
+
+
+def test_missing_memory_edge_withholds_the_memory():
+    def broken(word):
+        return None if word == words.MEMORY_PATTERN else linear(word)
+
+    found = measured(transfer_record(broken))
+    assert "memory_ps" not in found
+    assert found["missing_edges"] >= 3
 
 
 def test_reset_residual_above_the_floor():

@@ -123,7 +123,7 @@ T {strong PMOS raises the trip level} 1330 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=C8 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1270 0 1 {name=l94 lab=amp}
 C {lab_pin.sym} 840 1330 0 1 {name=l95 lab=VSSA}
-T {about 40 fF, sets the decision bandwidth} 910 1340 0 0 0.2 0.2 {}
+T {about 40 fF, 78 fF left RAMP unsettled at release at ss_cold} 910 1340 0 0 0.2 0.2 {}
 T {Both halves of the pair see diode loads, so no node ahead of amp can saturate. After RAMP is reset the whole tail} -200 1600 0 0 0.25 0.25 {}
 T {current reaches amp through M6 to M8 at once, and OUT falls 0.5 to 0.9 ns after RST rises.} -200 1660 0 0 0.25 0.25 {}
 T {Keep M3 and M4 wide. A higher diode voltage puts M1 in triode while RAMP is low, and the extra input charge} -200 1720 0 0 0.25 0.25 {}
@@ -131,5 +131,7 @@ T {delays the crossing (0.16 ns at ss_hot with 4 um diodes). The pair area is he
 T {and its short L buys transconductance at that area.} -200 1840 0 0 0.25 0.25 {}
 T {The trip is balanced, with no built-in offset. The noise bench probes amp, the only node that carries the whole} -200 1900 0 0 0.25 0.25 {}
 T {differential signal, since mirror and sense also carry the tail noise as common mode.} -200 1960 0 0 0.25 0.25 {}
-T {The input noise is integrated over the crossing-to-latch delay, so a faster amp node only widens the noise band.} -200 2020 0 0 0.25 0.25 {}
-T {C8 holds that delay near 1.7 ns at ss_hot. Rerun the noise bench after any change to C8, the tail or the mirror ratio.} -200 2080 0 0 0.25 0.25 {}
+T {The noise bench reports the larger of two jitter estimates: the static one, and the noise current into amp integrated} -200 2020 0 0 0.25 0.25 {}
+T {as charge from the static trip to the inverter's trip, over the node's capacitance times the slew. A longer decision} -200 2080 0 0 0.25 0.25 {}
+T {lowers that term, but at ss_cold the comparator then recovers too late for the reset. Rerun the noise bench and the} -200 2140 0 0 0.25 0.25 {}
+T {transfer bench at ss_cold after any change to C8, the tail or the mirror ratio.} -200 2200 0 0 0.25 0.25 {}

@@ -1,6 +1,6 @@
-poise-jitter comparator block: crossing delay into the latch and RAMP load
+poise-jitter comparator block: crossing delay into a gate input and RAMP load
 * ------------------------------------------------------------------------------
-* pj_comp.sp: comparator on a charged ramp, loaded by the latch
+* pj_comp.sp: comparator on a charged ramp, loaded by a NOR input
 * ------------------------------------------------------------------------------
 * vdd and vddd come from the corner: a .param of either here would override them
 .param idc=27u
@@ -9,10 +9,11 @@ vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 vhalf half 0 {vdd/2}
 
-* bias from the mirror's schematic, I_DC leg parked on a source
-iiref iref 0 10u
-xmirror vdda 0 iref vbp vbc idc pj_mirror
-vidc idc 0 0.2
+* VBP from a copy of the mirror's diode leg and its decoupling
+xrsource vdda vbp_source 0 rppd w=1e-6 l=39.1e-6 m=1 b=0
+xdiode vbp vbp vbp_source vdda sg13_lv_pmos w=20u l=1u ng=10 m=1
+iiref vbp 0 10u
+xcvbp vbp vdda cap_cmim w=14.0e-6 l=14.0e-6 m=1
 
 * threshold as at core level
 vvref vref_source 0 0.4
@@ -32,10 +33,9 @@ iramp_bare 0 bare {idc}
 xcap_bare bare 0 cap_cmim w=24.04e-6 l=24.04e-6 m=1
 xswitch_bare bare rst_bare 0 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 
-* comparator on the first ramp, latch held with CLR low
+* comparator on the first ramp, OUT into a NOR input as at the latch
 xcomp vdda 0 vbp ramp vref out pj_comp
-vclr clr 0 0
-xlatch vdda 0 out clr q qb pj_latch
+xload q out 0 vdda 0 sg13g2_nor2_1
 
 .control
 set num_threads=1

@@ -8,23 +8,44 @@ poise-jitter steered cell: charge per one and per run of ones
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 
-* one steered cell with its own bias, so no pattern disturbs another
+* One steered cell with its own bias, so no pattern disturbs another. The bias
+* is pj_mirror's reference leg built from kit devices, with its filter on VBP
+* (both the MIM and the MOS capacitor), on VBC and on the cascode gate, and the
+* small node capacitors of its schematic.
 .subckt steer_case vdda vddd pattern ramp
-iiref    iref 0 10u
-xmirror  vdda 0 iref vbp vbc idc pj_mirror
-vidc     idc 0 0.2
-rsource  pattern steer_in 50
-xbuffer  steer steer_in vddd 0 sg13g2_buf_2
-xsteer   vdda 0 vbp vbc steer ramp pj_steer
+iiref      iref 0 10u
+xr5        vdda ref_source 0 rppd w=1e-6 l=39.1e-6 m=1 b=0
+xm1        ref_mid vbp ref_source vdda sg13_lv_pmos w=20u l=1u ng=10 m=1
+xm2        vbp cascode_bias ref_mid vdda sg13_lv_pmos w=20u l=1u ng=10 m=1
+xr1        vbp chain_tap 0 rppd w=0.5e-6 l=31e-6 m=1 b=0
+xr2        chain_tap iref 0 rppd w=0.5e-6 l=19e-6 m=1 b=0
+xr3        iref cascode_bias 0 rppd w=0.5e-6 l=19e-6 m=1 b=0
+xr4        chain_tap vbc 0 rppd w=0.5e-6 l=19e-6 m=1 b=0
+xc1        vbp vdda cap_cmim w=14.0e-6 l=14.0e-6 m=1
+xc2        vbc vdda cap_cmim w=14.0e-6 l=14.0e-6 m=1
+xc3        cascode_bias vdda cap_cmim w=14.0e-6 l=14.0e-6 m=1
+xm5        vdda vbp vdda vdda sg13_lv_pmos w=200u l=2u ng=20 m=1
+cvbp       vbp 0 3f
+cvbc       vbc 0 3f
+ciref      iref 0 2f
+cref_mid   ref_mid 0 1f
+ccascode   cascode_bias 0 2f
+cchain_tap chain_tap 0 1f
+cref_src   ref_source 0 1f
+
+rsource    pattern steer 50
+xsteer     vdda 0 vbp vbc steer ramp pj_steer
 .ends steer_case
 
 * ------------------------------------------------------------------------------
 * Patterns: 2.5 ns slots from 2 ns into each 20 ns period, slot 0 first
 * ------------------------------------------------------------------------------
-vp0000 p0000 0 0
-vp1000 p1000 0 pwl(0 0 2n 0 2.05n {vddd} 4.5n {vddd} 4.55n 0 20n 0) r=0
-vp1100 p1100 0 pwl(0 0 2n 0 2.05n {vddd} 7n {vddd} 7.05n 0 20n 0) r=0
-vp1010 p1010 0 pwl(0 0 2n 0 2.05n {vddd} 4.5n {vddd} 4.55n 0 7n 0 7.05n {vddd} 9.5n {vddd} 9.55n 0 20n 0) r=0
+* Each pulse is 2.45 ns at the top with 50 ps edges, so 2.5 ns at half height.
+vp0000     p0000 0 0
+vp1000     p1000 0 pulse(0 {vddd} 2n 50p 50p 2.45n 20n)
+vp1100     p1100 0 pulse(0 {vddd} 2n 50p 50p 4.95n 20n)
+vp1010a    p1010 p1010_b pulse(0 {vddd} 2n 50p 50p 2.45n 20n)
+vp1010b    p1010_b 0 pulse(0 {vddd} 7n 50p 50p 2.45n 20n)
 
 * ------------------------------------------------------------------------------
 * Cases: RAMP held at 0.05, 0.15 and 0.30 V
@@ -47,14 +68,26 @@ x1010_015 vdda vddd p1010 r1010_015 steer_case
 x1100_030 vdda vddd p1100 r1100_030 steer_case
 x1010_030 vdda vddd p1010 r1010_030 steer_case
 
+* ------------------------------------------------------------------------------
+* Kit buffer for reference
+* ------------------------------------------------------------------------------
+* The buffer drives one more cell's STEER and prints the pulse-width error that
+* it would add. That cell's bias gates sit at VDDA, because only its driver's
+* input load matters here.
+rbuffer    p1000 buffer_in 50
+xbuffer    buffer_out buffer_in vddd 0 sg13g2_buf_2
+xload      vdda 0 vdda vdda buffer_out load_ramp pj_steer
+vload_ramp load_ramp 0 0.15
+
 .control
 set num_threads=1
-save vddd x1000_015.steer
+save vddd x1000_015.steer buffer_in buffer_out
 save vr0000_015#branch vr1000_015#branch vr1100_005#branch vr1010_005#branch
 + vr1100_015#branch vr1010_015#branch vr1100_030#branch vr1010_030#branch
 
-* 30 periods; the last two are measured
-tran 5p 600n 0 20p
+* 30 periods, the last two measured. Steps are held to 10 ps because with
+* 20 ps ngspice stalls at a STEER edge of the directly driven cells.
+tran 5p 600n 0 10p
 
 * charge into RAMP over one period, in fC
 foreach case 0000_015 1000_015 1100_005 1010_005 1100_015 1010_015 1100_030 1010_030
@@ -80,13 +113,17 @@ if settle_fc > 0.001
   quit 1
 end
 
-* Pulse width of STEER at the cell against the 2.5 ns slot: the kit buffer's
-* skew enters the charge per run as I_AC times this error.
+* pulse widths against the 2.5 ns slot
 meas tran logic_high find v(vddd) at=1n
 let half = logic_high / 2
 meas tran steer_up when v(x1000_015.steer)=$&half rise=30
 meas tran steer_down when v(x1000_015.steer)=$&half fall=30
+meas tran buffer_in_up when v(buffer_in)=$&half rise=30
+meas tran buffer_in_down when v(buffer_in)=$&half fall=30
+meas tran buffer_out_up when v(buffer_out)=$&half rise=30
+meas tran buffer_out_down when v(buffer_out)=$&half fall=30
 let steer_width_ps = 1e12 * (steer_down - steer_up - 2.5n)
+let buffer_width_ps = 1e12 * ((buffer_out_down - buffer_out_up) - (buffer_in_down - buffer_in_up))
 
 let slot_charge_fc = slot_last
 let run_charge_005_fc = run_005_last
@@ -105,5 +142,6 @@ echo "run_charge_030_fc = $&run_charge_030_fc"
 echo "run_charge_fc = $&run_charge_fc"
 echo "settle_fc = $&settle_fc"
 echo "steer_width_ps = $&steer_width_ps"
+echo "buffer_width_ps = $&buffer_width_ps"
 .endc
 .end

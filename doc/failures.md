@@ -32,7 +32,16 @@ The failures are listed in the table below, oldest first.
 | 21 | The noise bench credited the 40 fF on the decision node with too much | Its t_d ran from the VREF crossing to the latch output, which includes the latch and inverter, so the band was too narrow | t_d ends at the comparator's output (SET). The estimate at ss_hot rose from 12.8 to 13.7 ps |
 | 22 | The transfer table bent and its steps ran from 110 to 77 ps at tt | The benches measured after 3 settling periods while VBP's filter settles over about 6 periods, and each pattern followed one of another count | 40 settling periods on pattern 0101, each pattern measured on the second of two equal periods, and every bench fails when its last two settling periods differ by more than 0.05 ps (-0.017 ps at tt and -0.034 ps at ss_hot with 38 periods) |
 | 23 | The reset residual read 245 µV at tt | It was read at CLR's mid-swing, where CLR's edge already couples into RAMP and the latch turns the switch off | It is read 0.1 ns before CLR starts to rise: 3.8 µV at tt, 4.9 µV at ss_hot |
-| 24 | The jitter row read 17.8 ps at ss_hot once the comparator was taken along its decision | The noise current into `amp`, integrated over the 2.1 ns from the static trip to the output's trip, is larger than the input noise over 1/(2 t_d) at the static trip: 16.1 ps against 11.4 ps | Tail, input pair and diode loads doubled, copies left at 18u (0.75 of the loads) and the MIM on `amp` raised to 80 fF (attempts 4 to 7 below) |
+| 24 | The jitter row read 17.8 ps at ss_hot once the comparator was taken along its decision | The noise current into `amp`, integrated over the 2.1 ns from the static trip to the output's trip, is larger than the input noise over 1/(2 t_d) at the static trip: 16.1 ps against 11.4 ps | Not fixed: every change that met the row broke the power, RAMP's load or the reset at ss_cold (attempts 4 to 9 below). The row is open |
+| 25 | The window estimate read low | It took one density per level at 1/(2T), where the spectrum has already fallen, and the slew where SET crosses half the supply, 0.44 ns after `amp` crosses the inverter's trip | Each level's whole spectrum is integrated through the window, and the window ends and the slew is taken where `amp` crosses the inverter's static trip |
+| 26 | At ss_cold the delay jumped by up to 11 ps in some periods, and no bench settled to 0.05 ps | The XSPICE bridge saw CLK's falling edge only at a time point, so CLR, and with it the release, moved by up to one time step | A second pulse source puts time points close either side of half the supply on every CLK edge. A PWL clock with a repeat was tried first and made a false edge at 150 ns |
+| 27 | The comparator and steered cell's block rows were judged on the schematic | Their benches used pj_mirror and pj_latch, which are not drawn | The benches bias and load the blocks with kit devices and kit standard cells |
+| 28 | The steered cell's block run stopped with "timestep too small" at ss_cold | With STEER driven straight through 50 Ω, a 20 ps largest step could not follow the driver's edge | The block run takes steps of at most 10 ps |
+| 29 | LVS found no rppd in the drawn steered cell and comparator | Magic writes rppd without EXTBlock, and its snake generator leaves 0.13 µm of poly out before the last contact | layout/extblock.py adds EXTBlock over every rppd body after Magic writes the GDS, and each script paints the missing poly into the generated resistor |
+| 30 | The comparator's folded 100 kΩ resistor extracted 5% low, the steered cell's 1.8% low | Magic extracts each folded segment 0.59 to 0.63 µm shorter than the generator's length | Each script draws the generator's length that extracts as the schematic's, on a 10 nm grid, and LVS matches within 0.1% |
+| 31 | DRC failed pSD.i, pSD.j, M1.d, M2.b, M2.d and NW.b on the generated transistors | With contacts on one gate end the generator puts the guard ring too close, its gate pads are under the minimum areas, and wells of one net sat 0.08 µm apart | Both contact rows drawn, pads widened, small devices drawn with Metal1 gate contacts, and devices spaced so their wells merge |
+| 32 | A Magic script with a Tcl error left the old GDS in place and make went on | Magic exits 0 after a Tcl error | The Makefile removes the GDS before Magic runs, so its check for a written file fails |
+| 33 | The comparator's extracted delay was about 0.5 ns longer than its schematic's | The pair's drain stripes couple to the tail stripes and Metal3 buses cross the rows: 23.5 fF on amp against a 3 fF estimate, 34 fF on mirror and 33 fF on sense | Accepted. comp_delay (2.0 ns at ss_cold, extracted) and the transfer rows hold, and the whole-circuit benches simulate the extraction |
 
 ## 2 Attempts at missed limits
 
@@ -45,10 +54,15 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | mismatch_edges | 2 | Comparator with diode loads on both halves (failure 10) | no missing edge in 30 samples at ss_cold or at ss_hot, so the row is met | `signoff sim ... mc --samples 30`, schematic |
 | jitter | 2 | Comparator with diode loads on both halves, about 140 µA, MIM at 0.88 pF, and mirror units with source resistors and a filtered VBP | 15.32 ps (ss_cold) to 24.94 ps (ss_hot). At ss_hot the comparator term is 23.7 ps and the current term 7.1 ps | `signoff sim ... noise`, schematic |
 | jitter | 3 | Input pair 64u/0.25u (same gate area, gm/I of 17 to 21 per volt), 64 µA tail, copies of 1.5x, 40 fF on `amp`, MIM at 0.87 pF | 8.67 ps (ss_cold) to 12.83 ps (ss_hot), so the row is met. At ss_hot the comparator term is 10.3 ps and the current term 7.1 ps. With the bench's delay ending at the comparator output (failure 21) the same cells give 9.01 to 13.71 ps | `signoff run`, schematic |
-| jitter | 4 | Comparator of attempt 3 taken along its decision (window estimate, failure 24) | 13.0 ps (ss_cold) to 17.8 ps (ss_hot). At ss_hot the window term is 16.1 ps, the static term 11.4 ps and the current term 7.1 ps | `signoff sim ... noise`, schematic |
-| jitter | 5 | Tail, pair and diode loads doubled (128 µA), copies at 0.75 of the loads, 40 fF on `amp` | 17.0 ps at ss_hot, window term 15.0 ps | `signoff sim ... noise`, schematic |
+| jitter | 4 | Comparator of attempt 3 taken along its decision (window estimate, failure 24) | 13.0 ps (ss_cold) to 17.8 ps (ss_hot) with the estimate as first built (one density per level at 1/(2T), slew where SET crosses half the supply). At ss_hot the window term is 16.1 ps, the static term 11.4 ps and the current term 7.1 ps | `signoff sim ... noise`, schematic |
+| jitter | 5 | Tail, pair and diode loads doubled (128 µA), copies at 0.75 of the loads, 40 fF on `amp` | 17.0 ps at ss_hot, window term 15.0 ps, same estimate | `signoff sim ... noise`, schematic |
 | jitter | 6 | Every comparator device and the MIM on `amp` scaled by 1.5, or by 2 | 15.1 ps at ss_hot for 1.5. 14.0 ps at ss_hot for 2, but the tone run draws 0.510 mW at tt against 0.5 mW | `signoff sim ... noise` and `... sine`, schematic |
-| jitter | 7 | Attempt 5 with 80 fF on `amp` (MIM 7.07 µm square) | 10.6 ps (ss_cold) to 14.4 ps (ss_hot), so the row is met on the schematic. Window term 12.0 ps at ss_hot | `signoff sim ... noise`, schematic |
+| jitter | 7 | Attempt 5 with 80 fF on `amp` (MIM 7.07 µm square) | 14.4 ps at ss_hot, same estimate, but the doubled pair loads RAMP in triode while RAMP is low: the edge of 0101 comes 18.7 ns into the period at ss_hot and the transfer bench fails its settling check | `signoff sim ... noise` and `... transfer`, schematic |
+| jitter | 8 | Comparator as landed, drawn, with 78 fF on `amp` (MIM 7 µm square), estimate integrating each level's whole spectrum through the window and taking the slew at the inverter's trip | 15.08 ps at ss_hot. At ss_cold the comparator takes 2.80 ns to the latch, the reset gets 1.15 ns, and RAMP sits 138 µV above its floor at release with a memory of 9.7 ps, so rows reset_residual and memory fail | `signoff sim ... noise` and `... transfer`, extracted |
+| jitter | 9 | Attempt 8 with the MIM at 7.5 µm square | 14.93 ps at ss_hot, so the row is met there, but the reset at ss_cold is shorter still than in attempt 8. Not adopted | `signoff sim ... noise`, extracted |
+| steer_run_charge | 1 | First drawn steered cell, its driver's output wires 0.19 µm from their gate wires | -0.021 fC at tt (RAMP at 0.30 V) against 0.015 fC | `signoff sim signoff/pj_steer.toml steer`, extracted |
+| steer_run_charge | 2 | Driver outputs moved 0.5 µm from the gate wires, STEER through a kit sg13g2_buf_2 | 0.0089 (tt) to 0.0151 fC (ss_cold), where the buffer widens the 2.5 ns pulse by 7.4 ps | `signoff run signoff/pj_steer.toml`, extracted |
+| steer_run_charge | 3 | Same cell, STEER straight from a 50 Ω source, since the logic's pulse-width error has its own item (steer_skew_row) | 0.0101 (ss_cold) to 0.0159 fC (ss_hot), 0.0151 fC at tt. gate_dump lags gate_ramp by 26 to 38 ps in the cell's own driver. Lengthening the gate_ramp inverter to line up the edges gave 0.036 to 0.039 fC in a trial | `signoff run signoff/pj_steer.toml`, extracted |
 
 Trials of attempt 3 at ss_hot, each on the whole circuit with the noise bench as it was
 then (static estimate only), are given in the table below (comparator term, then total).
@@ -77,9 +91,10 @@ The comparator term of the jitter row falls with a longer delay, since the bench
 integrates its input noise up to 1/(2 t_d). With equal mirrors in the first-cut
 comparator it was 13.5 ps at ss_hot, but the delay rose to 4.3 ns.
 
-Trials of attempts 5 to 7 at ss_hot, each on the whole circuit with the window estimate, are
-given in the table below (window term, total, and the comparator's delay from the noise
-bench at ss_cold).
+Trials of attempts 4 to 7 at ss_hot, each on the whole circuit with the window estimate as
+first built, are given in the table below (window term, total, and the comparator's delay
+from the noise bench at ss_cold). The last one, run through the transfer bench at ss_hot,
+moved the memory to 2.9 ps, because the doubled tail kicks its bias harder at every reset.
 
 | Trial | Window term | Total | Delay at ss_cold |
 |---|---|---|---|
@@ -92,9 +107,12 @@ bench at ss_cold).
 | tail, pair and loads doubled, 68 fF MIM | 12.7 ps | 15.0 ps | 2.10 ns |
 | everything scaled by 1.5, 77 fF MIM | 12.9 ps | 15.1 ps | 1.91 ns |
 | everything scaled by 2, 108 fF MIM | 11.6 ps | 14.0 ps | 2.02 ns |
-| tail, pair and loads doubled, 80 fF MIM (final) | 12.0 ps | 14.4 ps | 2.24 ns |
+| tail, pair and loads doubled, 80 fF MIM | 12.0 ps | 14.4 ps | 2.24 ns |
+| tail and loads doubled, pair kept, 68 fF MIM | 13.1 ps | 15.2 ps | 2.07 ns |
 
 A longer decision lowers the window term, since the noise charge grows with the square root
 of the window while the slew at the threshold grows with the window itself. The delay at
-ss_cold limits how far this can go, because the reset must still settle RAMP before the
-next release.
+ss_cold limits how far this can go, because the comparator must recover and RAMP settle
+before the next release. Between 40 fF and 78 fF on `amp` the reset at ss_cold falls from
+1.56 to 1.15 ns, and the memory rises from 1.6 to 9.7 ps, so the comparator keeps 40 fF and
+the jitter row stays open.
