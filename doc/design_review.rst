@@ -316,7 +316,7 @@ figures come from one ``signoff run`` of every configuration unless another run 
      - serious
      - Every bench settles for 40 periods on pattern 0101, the mean count of the tone,
        and fails when its last two settling periods differ by more than 0.05 ps
-       (``settling_step_ps``: @SETTLE@). Transfer measures each pattern on the second
+       (``settling_step_ps``: -0.009 to -0.026 ps over the corners in the transfer bench, judged on RAMP's crossing of VREF). Transfer measures each pattern on the second
        of two equal periods and prints the memory apart. ``tests/test_transfer.py``
        holds an unsettled record, a memory in the first period of each pair and a
        memory after 1111 to known answers.
@@ -326,7 +326,7 @@ figures come from one ``signoff run`` of every configuration unless another run 
      - serious
      - Own rows count_law_bow (at most 3 ps, with the charge per run at its 0.015 fC
        budget the second harmonic stays below -40 dBc) and memory (at most 2 ps) on the
-       transfer bench at every corner: @BOW@ and @MEMORY@. The drawn steered cell's
+       transfer bench at every corner: 0.19 to 1.42 ps and 0.03 to 5.24 ps, which misses at ss_hot and is open. The drawn steered cell's
        configuration holds its charge per run at four corners and three RAMP levels
        (row steer_run_charge, 0.0101 to 0.0159 fC, open at tt and ss_hot).
    * - R3
@@ -338,7 +338,7 @@ figures come from one ``signoff run`` of every configuration unless another run 
        trip, each level's noise current is integrated as charge through the window,
        and the charge is divided by the node's capacitance times its slew at the
        inverter's trip. The row prints the larger of the two totals on the extracted
-       comparator: @JITTER@. The row is open. Attempts 4 to 9 in ``doc/failures.md``
+       comparator: 11.8 ps (tt) to 15.8 ps (ss_hot). The row is open. Attempts 4 to 9 in ``doc/failures.md``
        show the trade: a decision long enough to meet the row leaves the reset too
        short at ss_cold.
    * - R4
@@ -346,20 +346,20 @@ figures come from one ``signoff run`` of every configuration unless another run 
      - minor
      - Own row reset_residual on the transfer bench at every corner: RAMP against a
        second ramp block held in reset with its own I_DC, 0.1 ns before CLR rises,
-       at most 100 µV (@RESIDUAL@). reset_time and reset_on_resistance are kept.
+       at most 100 µV (2.0 to 56.2 µV over the corners). reset_time and reset_on_resistance are kept.
    * - R5
      - No run started from zero supply or drew IREF through a transistor (C3, C5).
      - minor
      - ``make powerup`` ramps both supplies from zero in 100 ns with IREF drawn by an
        NMOS mirror and records the time to a delay within 1 ps of its settled value
-       in ``doc/powerup.md``: @POWERUP@.
+       in ``doc/powerup.md``: 1.04 to 1.24 µs at tt, ss_hot and ff_hot. At ss_cold no edge appears in 90 periods, which is open.
    * - R6
      - No block had been run at the crossings of the ranges.
      - minor
      - ``make crossings`` runs each drawn block's own bench, the headroom bench and the
        transfer bench at six crossings (slow and cold at 1.32 V, fast and hot at 1.08 V,
        and slow or fast transistors against the other side's passives) and records
-       every row, misses too, in ``doc/crossings.md``: @CROSSINGS@.
+       every row, misses too, in ``doc/crossings.md``: every row is met except the steered cell's charge per run at three crossings (0.0152 to 0.0235 fC), which is open.
    * - R7
      - The kit's traps for Magic (finding 17): rppd without EXTBlock, bar contacts,
        folded resistors whose length the schematic must copy, a guarded MIM.
@@ -368,7 +368,7 @@ figures come from one ``signoff run`` of every configuration unless another run 
        draw the generator's length that extracts as the schematic's and leave the MIMs
        unguarded. Each drawn block passes DRC and LVS in its own configuration of kind
        analog, with one row on that block alone (ramp_capacitance, steer_run_charge,
-       comp_delay). RAMP totals @RAMPCAP@ at the wcs corners (row
+       comp_delay). RAMP totals 1.074 pF at ss_hot at the wcs corners (row
        ramp_total_capacitance, at most 1.10 pF). The planted layout fault (a missing
        gate via in ``layout/pj_ramp.tcl``) is caught by LVS.
 
@@ -417,7 +417,7 @@ The findings are listed in the table below with what was done about each.
        whose periods are settling.
      - medium
      - The configurations now run side by side. The measured time of the whole check
-       is @CITIME@. Not fixed otherwise.
+       is 41.8 minutes on 8 cores (``.ci/run`` in a clean clone), over the 30 minutes aimed at. Not fixed otherwise.
    * - E5
      - The planted I_DC fault was caught only because the transfer post stopped on a
        missing settling edge.

@@ -42,6 +42,8 @@ The failures are listed in the table below, oldest first.
 | 31 | DRC failed pSD.i, pSD.j, M1.d, M2.b, M2.d and NW.b on the generated transistors | With contacts on one gate end the generator puts the guard ring too close, its gate pads are under the minimum areas, and wells of one net sat 0.08 µm apart | Both contact rows drawn, pads widened, small devices drawn with Metal1 gate contacts, and devices spaced so their wells merge |
 | 32 | A Magic script with a Tcl error left the old GDS in place and make went on | Magic exits 0 after a Tcl error | The Makefile removes the GDS before Magic runs, so its check for a written file fails |
 | 33 | The comparator's extracted delay was about 0.5 ns longer than its schematic's | The pair's drain stripes couple to the tail stripes and Metal3 buses cross the rows: 23.5 fF on amp against a 3 fF estimate, 34 fF on mirror and 33 fF on sense | Accepted. comp_delay (2.0 ns at ss_cold, extracted) and the transfer rows hold, and the whole-circuit benches simulate the extraction |
+| 34 | The memory row reads 5.2 ps at ss_hot with the drawn blocks extracted, against 2 ps | Not found yet. 0101 after 1111 crosses VREF 6.6 ps earlier than after 0000, with the same release and steered charge, and the comparator's schematic gave 0.68 ps | Open, listed in `signoff/pending` |
+| 35 | From zero supplies at ss_cold no period gives its edge in 90 periods | Not found yet. RAMP crosses VREF on time, but the comparator takes more than 3 ns, so the latch sets after CLR holds it | Open, listed in `signoff/pending` |
 
 ## 2 Attempts at missed limits
 
