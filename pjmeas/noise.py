@@ -38,24 +38,24 @@ def window_gain(frequency, length):
     return np.where(product < 1, np.sinc(product) ** 2, 1 / (2 * (np.pi * product) ** 2))
 
 
-def band_power(frequency, density, low, high):
-    """Integral of density^2 from low to high, density in units per root hertz."""
+def on_grid(frequency, density, low, high):
+    """A logarithmic grid from low to high and the density interpolated onto it, on a log scale."""
     frequency, density = np.asarray(frequency, float), np.asarray(density, float)
     if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
         raise MeasurementError(f"the spectrum covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, not {low:.3g} to {high:.3g} Hz")
     grid = np.geomspace(low, high, 4000)
-    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
-    return float(np.trapezoid(values, grid))
+    return grid, np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+
+
+def band_power(frequency, density, low, high):
+    """Integral of density^2 from low to high, density in units per root hertz."""
+    grid, values = on_grid(frequency, density, low, high)
+    return float(np.trapezoid(values ** 2, grid))
 
 
 def window_charge(frequency, current_density, length):
     """Coulombs rms of a noise current, in amperes per root hertz, integrated over length seconds."""
-    frequency, current_density = np.asarray(frequency, float), np.asarray(current_density, float)
-    if frequency[0] > BAND[0] * 1.001 or frequency[-1] < BAND[1] * 0.999:
-        raise MeasurementError(f"the spectrum covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
-                               f"not {BAND[0]:.3g} to {BAND[1]:.3g} Hz")
-    grid = np.geomspace(*BAND, 4000)
-    density = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(current_density, 1e-300))))
+    grid, density = on_grid(frequency, current_density, *BAND)
     return math.sqrt(float(np.trapezoid(density ** 2 * window_gain(grid, length) * length ** 2, grid)))
 
 

@@ -103,20 +103,19 @@ def ramp_timing(record, periods, vdd, vref):
     The ramp ends at its crossing of VREF, or where the latch set if the comparator tripped below VREF.
     """
     time = record.time
-    rising = crossings(time, record["ramp"] - vref, 0.0)
     latch_set = crossings(time, record["rst"], vdd / 2)
     release = crossings(time, record["rst"], vdd / 2, rising=False)
     found = []
     for period in periods:
         if period.delay is None:
             continue
-        crossing = rising[(rising >= period.start) & (rising < period.edges[0])]
+        crossing = edges.ramp_crossing(record, period, vref)
         latched = latch_set[(latch_set >= period.start) & (latch_set <= period.edges[0])]
         after = release[release > period.edges[0]]
         if latched.size == 0 or after.size == 0:
             raise MeasurementError(f"the record ends before the ramp after period {period.index} is released")
-        end = float(crossing[-1]) if crossing.size else float(latched[-1])
-        delay = float(latched[-1] - crossing[-1]) if crossing.size else None
+        end = period.start + crossing if crossing is not None else float(latched[-1])
+        delay = float(latched[-1]) - end if crossing is not None else None
         found.append((end, float(latched[-1]), float(after[0]), delay))
     return found
 
