@@ -204,18 +204,20 @@ proc repeat {n items} {
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# row centres: NMOS bias, PMOS mirror, loads, input pair and tail
+# row centres: NMOS bias, PMOS mirror, loads, input pair and tail, decoupling
 set yD 2.89
 set yC [expr {$yD + 1.09 + 1.5 + 1.59}]
-set yB [expr {$yC + 1.59 + 1.5 + 2.09}]
-set yA [expr {$yB + 2.09 + 1.5 + 4.59}]
+set yB [expr {$yC + 1.59 + 1.5 + 3.215}]
+set yA [expr {$yB + 3.215 + 1.5 + 4.59}]
+set yE [expr {$yA + 4.59 + 3.0 + 10.59}]
 
 # the pair's well is on tail, so the tail source keeps NW.b1 away
 device pair  pmos 8 0.25 18 0     $yA
 device tail  pmos 8 0.5  16 15.36 $yA
 device decap pmos 8 8    1  31.36 $yA
+device decap2 pmos 20 8  5  0     $yE
 
-device loads nmos 3 0.5 22 0 $yB
+device loads nmos 5.25 0.35 22 0 $yB
 
 device pmir pmos 2 0.5  10 0     $yC
 device bsrc pmos 2 1    1  10.72 $yC
@@ -261,6 +263,12 @@ stripes decap {VDDA VDDA} {VDDA -1.0} 0.5
 gates decap top tbias
 bridge decap 0
 bridge decap 1
+
+# second decoupling row above the pair, its well on VDDA
+stripes decap2 [repeat 6 VDDA] {VDDA -1.0} 0.5
+gates decap2 bottom [repeat 5 tbias]
+bridge decap2 0
+bridge decap2 5
 
 # ------------------------------------------------------------------------------
 # Loads: M6 M5 M3 M4 M6 M5 M4 M3 M5 M6 between VSSA stripes
@@ -366,7 +374,7 @@ wire3 VDDA [expr {$rbRight - 0.25}] [expr {$rbRight + 0.25}] [expr {$rbY + 0.3}]
 
 # top plate on amp through TopMetal1, TopVia1 and a Metal5 island
 box 19.6um 1.8um 19.6um 1.8um
-magic::gencell sg13g2::cap_cmim c8 w 5 l 5 doports 0
+magic::gencell sg13g2::cap_cmim c8 w 6 l 6 doports 0
 set capY 4.9
 rect metal6 15.38 [expr {$capY - 0.82}] 21.0 [expr {$capY + 0.82}]
 via via5 16.2 $capY 0.62
@@ -395,7 +403,7 @@ wire3 OUT   [sx invn 1]  17.2 [expr {$yD + 0.205}] 0.2
 set top [expr {$yA + 5.2}]
 riser pgate        2.2  [expr {$yC - 2}] [expr {$yB + 2}]
 riser mirror       3.0  [expr {$yB - 2}] [expr {$yA + 1}]
-riser sense        3.7  [expr {$yB - 2}] [expr {$yA + 1}]
+riser sense        3.7  [expr {$yB - 4.5}] [expr {$yA + 1}]
 riser tbias        6.5  [expr {$yD - 1}] [expr {$yC + 2}]
 riser amp          8.6  [expr {$yC - 2}] [expr {$yB + 2}]
 riser nbias       11.5  [expr {$yD - 1}] [expr {$yC + 0.5}]
@@ -404,8 +412,8 @@ riser VBP         12.6  [expr {$yC + 1.0}] $top 1
 riser VSSA        13.5  -0.6 [expr {$yB + 2}]
 riser amp         16.2  [expr {$yD - 1}] [expr {$yB + 2}]
 riser OUT         16.9  -0.8 [expr {$yC + 1}] 1
-riser VDDA        17.5  [expr {$yC - 1}] [expr {$yA + 1}]
-riser tbias       18.4  [expr {$yC - 1}] [expr {$yA + 5}]
+riser VDDA        17.5  [expr {$yC - 1}] [expr {$yE}]
+riser tbias       18.4  [expr {$yC - 1}] [expr {$yE - 5}]
 riser VSSA        23.5  -0.6 2.45 1
 riser VDDA    $rbRight   0.9 [expr {$yA + 1}]
 

@@ -53,7 +53,13 @@ C {lab_pin.sym} 20 230 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=tbias}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=VDDA}
-T {tail bias decoupling, 64 um2} 70 300 0 0 0.2 0.2 {}
+T {tail bias decoupling, with MD2} 70 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 260 0 0 {name=MD2 l=8u w=100u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 230 0 1 {name=l96 lab=VDDA}
+C {lab_pin.sym} 1660 260 0 0 {name=l97 lab=tbias}
+C {lab_pin.sym} 1700 290 0 1 {name=l98 lab=VDDA}
+C {lab_pin.sym} 1700 260 0 1 {name=l99 lab=VDDA}
+T {864 um2 with MD1: the reset's kick on tbias stays small, and tbias noise is filtered} 1750 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 260 0 0 {name=MT l=0.5u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 230 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 400 260 0 0 {name=l22 lab=tbias}
@@ -72,25 +78,25 @@ C {lab_pin.sym} 1240 260 0 0 {name=l30 lab=INN}
 C {lab_pin.sym} 1280 290 0 1 {name=l31 lab=sense}
 C {lab_pin.sym} 1280 260 0 1 {name=l32 lab=tail}
 T {pair} 1330 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=0.35u w=21u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l33 lab=mirror}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 20 550 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 20 520 0 1 {name=l36 lab=VSSA}
-T {wide diode at 32 uA, low Vgs keeps M1 saturated} 70 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=M4 l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide and short: low Vgs keeps M1 saturated with RAMP reset to 0 V, small gate load} 70 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=M4 l=0.35u w=21u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 490 0 1 {name=l37 lab=sense}
 C {lab_pin.sym} 400 520 0 0 {name=l38 lab=sense}
 C {lab_pin.sym} 440 550 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 440 520 0 1 {name=l40 lab=VSSA}
 T {wide diode, matches M3} 490 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=M5 l=0.5u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=M5 l=0.35u w=31.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 490 0 1 {name=l41 lab=amp}
 C {lab_pin.sym} 820 520 0 0 {name=l42 lab=sense}
 C {lab_pin.sym} 860 550 0 1 {name=l43 lab=VSSA}
 C {lab_pin.sym} 860 520 0 1 {name=l44 lab=VSSA}
 T {1.5x M4, pulls amp down} 910 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=M6 l=0.5u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=M6 l=0.35u w=31.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 490 0 1 {name=l45 lab=pgate}
 C {lab_pin.sym} 1240 520 0 0 {name=l46 lab=mirror}
 C {lab_pin.sym} 1280 550 0 1 {name=l47 lab=VSSA}
@@ -120,10 +126,10 @@ C {lab_pin.sym} 1240 780 0 0 {name=l62 lab=amp}
 C {lab_pin.sym} 1280 810 0 1 {name=l63 lab=OUT}
 C {lab_pin.sym} 1280 780 0 1 {name=l64 lab=VDDA}
 T {strong PMOS raises the trip level} 1330 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=C8 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=C8 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1270 0 1 {name=l94 lab=amp}
 C {lab_pin.sym} 840 1330 0 1 {name=l95 lab=VSSA}
-T {about 40 fF, 78 fF left RAMP unsettled at release at ss_cold} 910 1340 0 0 0.2 0.2 {}
+T {about 58 fF, longer decision for the window noise; 78 fF with the first loads left RAMP unsettled at ss_cold} 910 1340 0 0 0.2 0.2 {}
 T {Both halves of the pair see diode loads, so no node ahead of amp can saturate. After RAMP is reset the whole tail} -200 1600 0 0 0.25 0.25 {}
 T {current reaches amp through M6 to M8 at once, and OUT falls 0.5 to 0.9 ns after RST rises.} -200 1660 0 0 0.25 0.25 {}
 T {Keep M3 and M4 wide. A higher diode voltage puts M1 in triode while RAMP is low, and the extra input charge} -200 1720 0 0 0.25 0.25 {}
@@ -135,3 +141,6 @@ T {The noise bench reports the larger of two jitter estimates: the static one, a
 T {as charge from the static trip to the inverter's trip, over the node's capacitance times the slew. A longer decision} -200 2080 0 0 0.25 0.25 {}
 T {lowers that term, but at ss_cold the comparator then recovers too late for the reset. Rerun the noise bench and the} -200 2140 0 0 0.25 0.25 {}
 T {transfer bench at ss_cold after any change to C8, the tail or the mirror ratio.} -200 2200 0 0 0.25 0.25 {}
+T {With 3 um load fingers M1 was in triode after each reset, and the tail, still recovering at release, coupled a charge} -200 2280 0 0 0.25 0.25 {}
+T {onto RAMP that followed the previous edge (5 ps of memory at ss_hot). The short, wide loads and the large MD1 and MD2} -200 2340 0 0 0.25 0.25 {}
+T {keep M1 saturated and the tail bias still, so check memory in the transfer bench at every corner after changing them.} -200 2400 0 0 0.25 0.25 {}

@@ -42,7 +42,7 @@ The failures are listed in the table below, oldest first.
 | 31 | DRC failed pSD.i, pSD.j, M1.d, M2.b, M2.d and NW.b on the generated transistors | With contacts on one gate end the generator puts the guard ring too close, its gate pads are under the minimum areas, and wells of one net sat 0.08 µm apart | Both contact rows drawn, pads widened, small devices drawn with Metal1 gate contacts, and devices spaced so their wells merge |
 | 32 | A Magic script with a Tcl error left the old GDS in place and make went on | Magic exits 0 after a Tcl error | The Makefile removes the GDS before Magic runs, so its check for a written file fails |
 | 33 | The comparator's extracted delay was about 0.5 ns longer than its schematic's | The pair's drain stripes couple to the tail stripes and Metal3 buses cross the rows: 23.5 fF on amp against a 3 fF estimate, 34 fF on mirror and 33 fF on sense | Accepted. comp_delay (2.0 ns at ss_cold, extracted) and the transfer rows hold, and the whole-circuit benches simulate the extraction |
-| 34 | The memory row reads 5.2 ps at ss_hot with the drawn blocks extracted, against 2 ps | Not found yet. 0101 after 1111 crosses VREF 6.6 ps earlier than after 0000, with the same release and steered charge, and the comparator's schematic gave 0.68 ps | Open, listed in `signoff/pending` |
+| 34 | The memory row read 5.2 ps at ss_hot with the drawn blocks extracted, against 2 ps | RAMP's reset takes the pair's input from about 0.4 V to 0 V. With 3 µm load fingers the diode sat at 0.43 V, so M1 (source at 0.49 V) was in triode and the tail followed the mirror node, whose recovery also carried the tail bias's kick from the reset. The tail was still moving 2.2 mV at release and coupled about 0.34 fC more onto RAMP after the earlier edge of 1111 through M1's gate-source capacitance. The I_DC cascode's own recovery gave 0.13 fC of the other sign. Both were found by splitting RAMP's current into its four blocks in a transfer run at ss_hot | Load fingers of 5.25u/0.35u (same W/L as 7.5u/0.5u, half the gate area), so M1 stays saturated with RAMP at 0 V, and 864 µm² of tail bias decoupling. Memory 0.22 to 0.65 ps at the four corners with C8 at 6 µm (memory attempts below) |
 | 35 | From zero supplies at ss_cold no period gives its edge in 90 periods | Not found yet. RAMP crosses VREF on time, but the comparator takes more than 3 ns, so the latch sets after CLR holds it | Open, listed in `signoff/pending` |
 
 ## 2 Attempts at missed limits
@@ -62,6 +62,14 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | jitter | 7 | Attempt 5 with 80 fF on `amp` (MIM 7.07 µm square) | 14.4 ps at ss_hot, same estimate, but the doubled pair loads RAMP in triode while RAMP is low: the edge of 0101 comes 18.7 ns into the period at ss_hot and the transfer bench fails its settling check | `signoff sim ... noise` and `... transfer`, schematic |
 | jitter | 8 | Comparator as landed, drawn, with 78 fF on `amp` (MIM 7 µm square), estimate integrating each level's whole spectrum through the window and taking the slew at the inverter's trip | 15.08 ps at ss_hot. At ss_cold the comparator takes 2.80 ns to the latch, the reset gets 1.15 ns, and RAMP sits 138 µV above its floor at release with a memory of 9.7 ps, so rows reset_residual and memory fail | `signoff sim ... noise` and `... transfer`, extracted |
 | jitter | 9 | Attempt 8 with the MIM at 7.5 µm square | 14.93 ps at ss_hot, so the row is met there, but the reset at ss_cold is shorter still than in attempt 8. Not adopted | `signoff sim ... noise`, extracted |
+| jitter | 10 | Tail bias decoupling raised from 64 to 544 µm² (the tail's gate filters the bias chain's noise, and the reset's kick on it stays small), loads 7.5u/0.5u for the memory | 14.45 ps at ss_hot, met at every corner, but comp_delay reads 2.1998 ns at ss_cold against 2.2 ns. Not adopted | `signoff sim ... noise` and `signoff run signoff/pj_comp.toml`, extracted |
+| jitter | 11 | Loads 5.25u/0.35u, decoupling 864 µm², C8 at 5 µm | 10.9 to 14.67 ps, met at every corner, comp_delay 1.85 ns at ss_cold | `signoff sim ... noise`, extracted |
+| jitter | 12 | Attempt 11 with C8 at 6 µm (58 fF) for a longer decision | 10.66 to 14.28 ps, met at every corner, comp_delay 2.00 ns at ss_cold. Adopted | `signoff sim ... noise` and `signoff run signoff/pj_comp.toml`, extracted |
+| memory | 1 | I_DC and reference cascodes at 0.5 µm instead of 1 µm, for a faster cascode node (trial on the extracted netlist) | 8.9 ps at ss_hot, worse, since the comparator's charge then dominates alone | transfer deck of `signoff sim` rerun by hand at ss_hot, extracted |
+| memory | 2 | Load fingers 6 µm instead of 3 µm, so M1 stays saturated with RAMP at 0 V (trial) | 0.41 ps at ss_hot, but the jitter row rose from 15.8 to 16.5 ps. With 8× tail bias decoupling 1.86 ps and 14.50 ps | transfer and noise decks rerun by hand at ss_hot, extracted |
+| memory | 3 | Loads 7.5u/0.5u, 544 µm² decoupling, drawn | 0.01 to 1.81 ps (ss_hot), met, but comp_delay 2.1998 ns at ss_cold | `signoff sim ... transfer`, extracted |
+| memory | 4 | Loads 5.25u/0.35u, 864 µm² decoupling, drawn | 0.06 to 0.82 ps (ss_cold), met at every corner | `signoff sim ... transfer`, extracted |
+| memory | 5 | Attempt 4 with C8 at 6 µm (jitter attempt 12), drawn | 0.22 to 0.65 ps (ss_hot), met at every corner, reset_time 1.66 ns at ss_cold. Adopted | `signoff sim ... transfer`, extracted |
 | steer_run_charge | 1 | First drawn steered cell, its driver's output wires 0.19 µm from their gate wires | -0.021 fC at tt (RAMP at 0.30 V) against 0.015 fC | `signoff sim signoff/pj_steer.toml steer`, extracted |
 | steer_run_charge | 2 | Driver outputs moved 0.5 µm from the gate wires, STEER through a kit sg13g2_buf_2 | 0.0089 (tt) to 0.0151 fC (ss_cold), where the buffer widens the 2.5 ns pulse by 7.4 ps | `signoff run signoff/pj_steer.toml`, extracted |
 | steer_run_charge | 3 | Same cell, STEER straight from a 50 Ω source, since the logic's pulse-width error has its own item (steer_skew_row) | 0.0101 (ss_cold) to 0.0159 fC (ss_hot), 0.0151 fC at tt. gate_dump lags gate_ramp by 26 to 38 ps in the cell's own driver. Lengthening the gate_ramp inverter to line up the edges gave 0.036 to 0.039 fC in a trial | `signoff run signoff/pj_steer.toml`, extracted |
