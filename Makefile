@@ -14,7 +14,7 @@ DRAWN    := pj_ramp pj_steer pj_comp
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists layouts test pytest check signoff run plots crossings powerup clean
-all: netlists layouts cosim
+all: netlists layouts cosim rtl-images flow
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -43,6 +43,8 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 include rtl/rules.mk
+include model/rules.mk
+include flow/rules.mk
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -79,9 +81,11 @@ crossings: all
 powerup: all
 	$(PYTHON) -m pjmeas.crossings --powerup doc/powerup.md
 
-# doc/transfer.png and doc/tone.png are generated from the last sign-off run
+# doc/transfer.png, doc/tone.png and doc/tone_spectrum.png are generated from the last sign-off run
 plots:
 	$(PYTHON) -m pjmeas.plots build/signoff/poise_jitter doc
+	$(PYTHON) -m pjmeas.model_tone --params build/signoff/poise_jitter/spec/model/tt/pj_model.params --out build/tone_tt
+	cp build/tone_tt/spectrum.png doc/tone_spectrum.png
 
 clean:
 	rm -rf build

@@ -2,8 +2,7 @@ poise-jitter powerup: supplies ramped from zero, IREF drawn by a transistor sink
 * ------------------------------------------------------------------------------
 * powerup.sp: time to a settled delay after power-up
 * ------------------------------------------------------------------------------
-.include ../spice/pj_core.sp
-.include pj_logic.sp
+.include ../spice/poise_jitter.sp
 .model pj_mod_cosim d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/powerup.vvp"]
 .param vdd=1.2 vddd=1.2
 
@@ -33,17 +32,18 @@ vclk_points clk_points 0 pulse(0 1 23.7p 2.4p 2.4p 1.2476n 2.5n)
 rclk_points clk_points 0 1k
 vrst rst_n 0 pwl(0 0 120.6n 0 120.65n {vddd})
 
-xlogic vddd 0 clk rst_n steer clr sync pj_logic
-xcore  vdda 0 iref vref steer clr clkout pj_core
+xdut vdda 0 vddd 0 iref vref clk rst_n sync clkout poise_jitter
 cload  clkout 0 100f
 
 .control
 set wr_singlescale
 set wr_vecnames
-save clk sync clr steer clkout vref iref xcore.ramp xcore.rst
+save clk sync xdut.clr xdut.steer clkout vref iref xdut.xcore.ramp xdut.xcore.rst
 tran 10p 1952n 0 20p uic
-let ramp = v(xcore.ramp)
-let rst = v(xcore.rst)
+let ramp = v(xdut.xcore.ramp)
+let clr = v(xdut.clr)
+let steer = v(xdut.steer)
+let rst = v(xdut.xcore.rst)
 wrdata powerup.dat clk sync clr steer clkout ramp rst vref iref
 let sink_margin_mv = 1000 * (@n.xsink.nsg13_lv_nmos[vds] - @n.xsink.nsg13_lv_nmos[vdss])
 print sink_margin_mv

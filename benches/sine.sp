@@ -8,10 +8,12 @@ poise-jitter sine: 80% tone at 1/64 of the output rate on the whole circuit
 .control
 set wr_singlescale
 set wr_vecnames
-save clk sync clr steer clkout vref xcore.ramp xcore.rst vdda i(vvdda)
+save clk sync xdut.clr xdut.steer clkout vref xdut.xcore.ramp xdut.xcore.rst vdda i(vvdda)
 tran 10p 2112n 0 20p
-let ramp = v(xcore.ramp)
-let rst = v(xcore.rst)
+let ramp = v(xdut.xcore.ramp)
+let clr = v(xdut.clr)
+let steer = v(xdut.steer)
+let rst = v(xdut.xcore.rst)
 let panalog = -v(vdda) * i(vvdda)
 wrdata sine.dat clk sync clr steer clkout ramp rst vref panalog
 .endc

@@ -14,10 +14,12 @@ xramp_floor   floor vdda 0 pj_ramp
 .control
 set wr_singlescale
 set wr_vecnames
-save clk sync clr steer clkout vref floor i(vidc_floor) xcore.ramp xcore.rst
+save clk sync xdut.clr xdut.steer clkout vref floor i(vidc_floor) xdut.xcore.ramp xdut.xcore.rst
 tran 10p 1552n 0 20p
-let ramp = v(xcore.ramp)
-let rst = v(xcore.rst)
+let ramp = v(xdut.xcore.ramp)
+let clr = v(xdut.clr)
+let steer = v(xdut.steer)
+let rst = v(xdut.xcore.rst)
 let idc = i(vidc_floor)
 wrdata transfer.dat clk sync clr steer clkout ramp rst vref floor idc
 .endc

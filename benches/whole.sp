@@ -1,8 +1,7 @@
 * ------------------------------------------------------------------------------
 * whole.sp: whole-circuit test rig shared by the benches
 * ------------------------------------------------------------------------------
-.include ../spice/pj_core.sp
-.include pj_logic.sp
+.include ../spice/poise_jitter.sp
 
 * defaults for runs by hand; the sign-off tool sets both
 .param vdd=1.2 vddd=1.2
@@ -29,6 +28,5 @@ vclk_points clk_points 0 pulse(0 1 23.7p 2.4p 2.4p 1.2476n 2.5n)
 rclk_points clk_points 0 1k
 vrst rst_n 0 pwl(0 0 5.6n 0 5.65n {vddd})
 
-xlogic vddd 0 clk rst_n steer clr sync pj_logic
-xcore  vdda 0 iref vref steer clr clkout pj_core
+xdut vdda 0 vddd 0 iref vref clk rst_n sync clkout poise_jitter
 cload  clkout 0 100f

@@ -30,17 +30,21 @@ The findings of the first review are listed in the table below, most serious fir
        output rate, so its whole quantization error lands on the harmonics
        (-27 to -41 dBc over start states).
      - blocks harmonic
-     - LFSR dither of ±64 codes in pj_mod, bit-exact in the model. Record of 16384
-       periods, largest line within two bins of each harmonic.
-     - The LFSR and its update order are fixed in ``rtl/pj_mod.sv``. The model, its
-       harmonic row and the RTL-against-model comparison are not built yet.
+     - LFSR dither of ±63 codes (odd values, zero mean) in pj_mod, bit-exact in the
+       integer model ``model/pj_mod_model.sv``. Record of 262144 periods (finding 12),
+       largest line within two bins of each harmonic.
+     - The rtl bench compares pj_mod's bits with the integer model's in every slot of
+       every case, and the model bench's harmonic and harmonic_stretch rows run the tone
+       through pj_mod and the real-number model at every corner (section 9).
    * - 2
      - Adding JW and subtracting 512 after a one gives a density of JW/512, so
        negative words wrap and the transfer is not monotonic in JW.
      - blocks function_typical, harmonic
-     - acc ← acc + u + 512 − 1024·y with y = (acc ≥ 0), 12-bit accumulator.
-     - ``make rtl-test``: ones per period for JW = -512, -500, -256, 0, 256, 480 and
-       511 against (JW + 512)/256, within 0.02.
+     - acc ← acc + u + 512 − 1024·y with y = (acc ≥ 0). The accumulator stays within
+       -1024 to +1023, so pj_mod holds it in 11 bits with the decision in the top bit.
+     - The rtl bench: ones density from the first period after reset at 20 words from
+       -512 to +511, within a quarter of a code, and bit for bit against the integer
+       model.
    * - 3
      - A charge error fixed per run of ones follows the number of runs, which shows
        as second harmonic (0.3 fC gives -31 dBc).
@@ -144,9 +148,10 @@ block simulation that shows it, where the part exists.
      - The routed logic's STEER rise and fall delays differ, which adds a charge
        error per run of ones that no row limits.
      - not built yet
-     - The flow is not built. Its description in ``signoff/pending`` carries the rule:
-       report STEER's rise-to-fall delay difference from the routed netlist at the slow
-       and fast corners, limit it, and add it to the model's charge per run.
+     - The flow bench reports STEER's rise-to-fall delay difference of the routed
+       modulator at the slow and fast corners, own row steer_skew at most 15 ps (the
+       0.015 fC budget at the 1 µA unit), and the model bench adds the larger of the
+       two, times the unit current, to its charge per run of ones (section 9).
 
 4 Findings of this build
 ========================
@@ -372,8 +377,8 @@ figures come from one ``signoff run`` of every configuration unless another run 
        ramp_total_capacitance, at most 1.10 pF). The planted layout fault (a missing
        gate via in ``layout/pj_ramp.tcl``) is caught by LVS.
 
-Findings 12, 14 and 16 also bind the real-number model and its harmonic rows, which are not
-built yet and stay in ``signoff/pending``.
+Findings 12, 14 and 16 also bind the real-number model and its harmonic rows, which are
+covered in section 9.
 
 8 Review of the repairs
 =======================
@@ -433,3 +438,77 @@ The review found the reset at ss_cold with the schematic's 78 fF sound (1.62 ns,
 the definitions of the residual, RAMP capacitance, memory and settling able to fail on a
 broken circuit, and the new clock edge's slope equal to the old one. The extracted 78 fF
 comparator was found too slow afterwards (attempt 8).
+
+9 The model, the logic and the top level
+========================================
+
+The real-number model, the modulator's bench and flow and the top level were built last, and
+the findings of the plan's review that bind them are covered as given in the table below,
+with the cases met on the way. Figures come from FIGURE_RUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 58
+
+   * - No
+     - Case
+     - Fix, and the test or run that covers it
+   * - 12
+     - A harmonic record of 16384 periods leaves the ideal modulator's noise at -47.8 dBc in
+       the harmonic bins, so the -50 dBc stretch row could not be read.
+     - The model bench runs the 80% tone at 1/64 for 262144 periods, rectangular window, and
+       takes the largest line within two bins of each of the 2nd to 5th harmonics. Rows
+       harmonic and harmonic_stretch at every corner: HARMONIC_FIGURES.
+       ``tests/test_model.py`` holds a spur one and two bins off a harmonic, found, and three
+       bins off, not.
+   * - 14
+     - Second-harmonic errors were budgeted line by line, so every line could be met while the
+       row fails.
+     - The model carries every error in one spectrum: the 16 settled pattern charges (bow and
+       per-run charge of the cell), the start voltage that follows the previous edge, and the
+       routed STEER skew as a charge per run. The harmonic row judges their sum.
+   * - 16
+     - A model built from per-slot and per-run charges cannot make the measured bow, so its
+       harmonic would pass falsely.
+     - The model takes each of the 16 pattern charges from a settled ramp run of mirror,
+       steered cell, ramp, comparator and latch at the same corner, drawn blocks extracted. Own
+       row model_pattern_agreement: the model's 16 settled delays against the whole circuit's
+       on the transfer sequence, at most 0.5 ps, PATTERN_FIGURES.
+   * - second review, case 3
+     - The routed logic's STEER rise and fall delays differ, which adds a charge per run of ones.
+     - The flow bench reports the difference on the routed netlist: SKEW_FIGURES (own row
+       steer_skew, at most 15 ps, the 0.015 fC budget at the 1 µA unit). The model bench reads
+       the larger of the two and adds it, times the unit current, to every run of ones in the
+       tone. The pattern comparison runs without it, since the whole-circuit reference drives
+       STEER from the bench's bridge and kit buffer, whose skew the ramp run already carries.
+   * - G1
+     - With JW = -512 held from reset in modulator mode the accumulator started at 0, so the
+       first modulator period gave one STEER pulse in slot 0 and an edge about 93 ps early.
+     - The accumulator resets to -1, the only state inside the loop's range for every word.
+       The rtl bench counts ones from the first period after reset at 20 words and holds both
+       end words to their exact counts.
+   * - G2
+     - The dither ran from -64 to +63 codes and so averaged -0.5 code, which put the ones
+       density half a code low between the ends (found by the rtl bench's first cut).
+     - The dither is an odd value from -63 to +63 with zero mean, and near the ends its
+       magnitude is shifted, since an arithmetic shift of the signed value rounds towards minus
+       infinity. The rtl bench holds the density within a quarter of a code. The planted logic
+       fault (the dither not shifted near the ends) is caught by the same bench.
+   * - G3
+     - Through the stock flow the modulator missed setup by 1.36 ns at the slow corner, since
+       the dither shift, both adds and the accumulator were one path.
+     - The step input is registered a slot ahead, the accumulator holds its decision in its top
+       bit and updates one edge later, and slot 0's step is split over two edges. The rtl bench
+       compares the bits with the integer model in every slot: FLOW_FIGURES.
+   * - G4
+     - The model's ramp run set its latch from a bench source at a nominal step per one, so its
+       comparator recovered from its decision at other times than in the core, and the pattern
+       error read 0.93 ps at tt.
+     - The ramp run holds the core's own latch and output buffer, set by its comparator. Its
+       output edges agree with the whole circuit's within 0.03 ps for every pattern at tt.
+   * - G5
+     - The memory row read 5.2 ps at ss_hot (failure 34 of ``doc/failures.md``).
+     - The comparator's loads are 5.25u/0.35u fingers, so the pair stays saturated while RAMP is
+       reset, and its tail bias carries 864 µm² of decoupling. The memory row reads
+       MEMORY_FIGURES, and the jitter row JITTER_FIGURES.
+

@@ -40,6 +40,10 @@ POWERUP_PERIODS = 90
 TONE_PERIODS = 64
 TONE_AMPLITUDE = 0.8
 
+# the model bench's reference: the transfer sweep, then one pattern held for its mean
+AGREEMENT_PATTERN = 0b1011
+AGREEMENT_PERIODS = 8
+
 
 def clamp(word):
     return max(WORD_MIN, min(WORD_MAX, word))
@@ -57,12 +61,18 @@ def doubled(patterns):
 
 
 def words(bench):
-    """List of (mode, word) per period for the bench: transfer, sine, mc or powerup. Settling comes first."""
+    """List of (mode, word) per period for the bench: transfer, sine, mc, powerup or model. Settling comes first."""
     settling = [(PATTERN, SETTLING_PATTERN)] * SETTLING
     if bench == "transfer":
         body = doubled(TRANSFER_PATTERNS)
         for predecessor in MEMORY_PREDECESSORS:
             body += [(PATTERN, predecessor), (PATTERN, MEMORY_PATTERN)]
+        trailing = [(PATTERN, 0b0000)]
+    elif bench == "model":
+        body = doubled(TRANSFER_PATTERNS)
+        for predecessor in MEMORY_PREDECESSORS:
+            body += [(PATTERN, predecessor), (PATTERN, MEMORY_PATTERN)]
+        body += [(PATTERN, AGREEMENT_PATTERN)] * AGREEMENT_PERIODS
         trailing = [(PATTERN, 0b0000)]
     elif bench == "sine":
         body = [(MODULATOR, word) for word in tone()]
@@ -77,7 +87,7 @@ def words(bench):
     return settling + body + trailing
 
 
-BENCHES = ("transfer", "sine", "mc", "powerup")
+BENCHES = ("transfer", "sine", "mc", "powerup", "model")
 
 
 # ------------------------------------------------------------------------------

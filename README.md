@@ -9,6 +9,9 @@ current I_DC of 27 units charges the same capacitor, so each one advances the ra
 crossing of VREF by 2.5 ns × I_AC/I_DC (about 93 ps) and four ones span about 370 ps.
 Both currents are copies of one reference, so the span is a mirror ratio.
 
+The datasheet is `doc/datasheet.md`. It holds the pins, operating conditions, every result
+with the run and view it comes from, the design tables and the open items.
+
 ## 1 Block diagram
 
 The signal path is shown below.
@@ -29,35 +32,15 @@ The blocks are listed in the table below.
 | pj_mirror | `xschem/pj_mirror.sch` | cascoded PMOS mirror of source-degenerated 2u/1u units, 10-unit diode, 27-unit I_DC leg, filtered VBP | not drawn |
 | pj_steer | `xschem/pj_steer.sch` | unit source and cascode, PMOS switch pair, NMOS diode dummy, local driver | `layout/pj_steer.tcl`, 452 µm² |
 | pj_ramp | `xschem/pj_ramp.sch` | 0.87 pF cap_cmim and NMOS reset switch | `layout/pj_ramp.tcl`, 834 µm² |
-| pj_comp | `xschem/pj_comp.sch` | PMOS-input pair with diode loads, current copies into the decision node, output inverter | `layout/pj_comp.tcl`, 1163 µm² |
+| pj_comp | `xschem/pj_comp.sch` | PMOS-input pair with short, wide diode loads, decoupled tail bias, current copies into the decision node, output inverter | `layout/pj_comp.tcl`, 2366 µm² |
 | pj_latch | `xschem/pj_latch.sch` | NOR set-reset latch, reset dominant | not drawn |
 | pj_obuf | `xschem/pj_obuf.sch` | tapered inverter chain into CLKOUT | not drawn |
 | pj_core | `spice/pj_core.sp` | the analog core, joining the leaf cells, with the wiring between blocks as estimates | |
-| pj_mod | `rtl/pj_mod.sv` | modulator, divide by eight, CLR and SYNC timing | |
+| pj_mod | `rtl/pj_mod.sv` | modulator, divide by eight, CLR and SYNC timing | stock OpenROAD flow, `flow/` |
+| poise_jitter | `spice/poise_jitter.sp` | the top level: pj_core and pj_mod's interface (`spice/pj_logic.sp`, co-simulation with the kit's output buffers) | |
+| pj_model | `model/pj_model.sv` | real-number model of the core, with the integer model of pj_mod in `model/pj_mod_model.sv` | |
 
-## 2 Interface
-
-The ports are listed in the table below. pj_mod's ports are CLK, RST_N, MODE, JW, STEER,
-CLR and SYNC, and pj_core's are VDDA, VSSA, IREF, VREF, STEER, CLR and CLKOUT.
-
-| Port | Dir | Level | Function |
-|---|---|---|---|
-| VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply |
-| VDDD, VSSD | supply | 1.08 to 1.32 V | modulator supply |
-| IREF | in | 10 µA | reference current drawn out of the mirror's diode; the pin sits between 0.16 V (ss_cold) and 0.64 V (ff_hot) |
-| VREF | in | 0.40 V, at most 0.42 V | comparator threshold |
-| CLK | in | 400 MHz | slot clock |
-| RST_N | in | logic | asynchronous reset of the modulator |
-| MODE | in | logic | 0 modulator, 1 fixed pattern from JW[3:0] |
-| JW[9:0] | in | signed | jitter word, sampled in slot 7 and acting in the next period |
-| SYNC | out | logic | high during slot 0 |
-| CLKOUT | out | rail to rail | 50 MHz output, rising edge delayed, 100 fF load |
-
-In pattern mode STEER in slot k is JW[k]. In modulator mode the ones density is
-(JW + 512)/1024 per slot, with a ±64-code LFSR dither that shrinks within 64 codes of
-either end of the range, so JW = -512 gives no ones.
-
-## 3 Results
+## 2 Results
 
 The figures below come from one run of `make signoff` (the check that CI runs), which runs
 `signoff run` on every configuration in `signoff/`. In every whole-circuit bench pj_ramp, pj_steer and pj_comp are
@@ -128,7 +111,7 @@ The drawn blocks are shown below, from their GDS by `layout/plot.py`.
 ![pj_steer](doc/pj_steer_layout.png)
 ![pj_comp](doc/pj_comp_layout.png)
 
-## 4 Use
+## 3 Use
 
 The project needs the machine's tools: `signoff` (the sign-off command), ngspice 45 with
 XSPICE d_cosim and Icarus Verilog, xschem, Magic, Yosys, a Python with the `klayout` module
@@ -156,7 +139,25 @@ make crossings
 make powerup
 ```
 
-## 5 Files
+The modulator alone goes through the kit's stock OpenROAD flow, with its reports in
+`build/flow/`, by:
+
+```
+make flow
+```
+
+A tone of any amplitude and rate can be run through pj_mod and the real-number model, and its
+delay spectrum written to `build/tone/spectrum.png`. The amplitude is a fraction of full
+scale and the rate divides the output rate. The defaults are 0.8 and 64, and the parameters
+are the nominal test figures unless a model bench's parameter file (`pj_model.params` in its
+run folder) is given:
+
+```
+make tone AMPLITUDE=0.5 RATE=100
+make tone PARAMS=build/signoff/poise_jitter/spec/model/tt/pj_model.params
+```
+
+## 4 Files
 
 The tree is arranged as in the table below.
 
@@ -166,8 +167,10 @@ The tree is arranged as in the table below.
 | `layout/` | Magic scripts of the drawn blocks, the EXTBlock step and the layout plot |
 | `spice/` | levels above the leaf cells |
 | `rtl/` | pj_mod and its make rules |
-| `benches/` | whole-circuit ngspice decks, block benches of the drawn blocks and the co-simulation wrapper |
+| `model/` | real-number model of the core, integer model of pj_mod, the tone target |
+| `flow/` | the flow script, its configuration, constraints and timing sessions |
+| `benches/` | whole-circuit ngspice decks, block benches of the drawn blocks, the model bench's decks and the co-simulation wrapper |
 | `pjmeas/` | measurements in Python, run by the benches |
-| `tests/` | pytest cases, made-up records, the Icarus test and the planted faults |
+| `tests/` | pytest cases, made-up records and reports, the Icarus benches and the planted faults |
 | `signoff/` | configurations, the locked limits and the open items; `signoff/records/` holds the runs kept outside CI |
-| `doc/` | design review, design failures and plots |
+| `doc/` | datasheet, design review, design failures, records and plots |

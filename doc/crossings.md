@@ -18,81 +18,81 @@ Each block's shortest bench was run once at each crossing of the specification's
 | pj_steer | steer | ss_hot_bcs | steer_run_charge | 0.015603 | fC | missed |
 | pj_steer | steer | ff_cold_wcs | steer_run_charge | 0.014849 | fC | met |
 | pj_steer | steer | ff_hot_wcs | steer_run_charge | 0.013874 | fC | met |
-| pj_comp | comp | ss_cold_high | comp_delay | 1.8147 | ns | met |
-| pj_comp | comp | ff_hot_low | comp_delay | 1.4516 | ns | met |
-| pj_comp | comp | ss_cold_bcs | comp_delay | 1.8814 | ns | met |
-| pj_comp | comp | ss_hot_bcs | comp_delay | 1.6952 | ns | met |
-| pj_comp | comp | ff_cold_wcs | comp_delay | 1.6217 | ns | met |
-| pj_comp | comp | ff_hot_wcs | comp_delay | 1.6801 | ns | met |
-| poise_jitter | headroom | ss_cold_high | comp_tail_headroom | 321.51767875 | mV | met on the schematic |
-| poise_jitter | headroom | ss_cold_high | comp_pair_headroom | 352.77123923 | mV | met on the schematic |
+| pj_comp | comp | ss_cold_high | comp_delay | 1.7769 | ns | met |
+| pj_comp | comp | ff_hot_low | comp_delay | 1.2095 | ns | met |
+| pj_comp | comp | ss_cold_bcs | comp_delay | 1.8729 | ns | met |
+| pj_comp | comp | ss_hot_bcs | comp_delay | 1.4892 | ns | met |
+| pj_comp | comp | ff_cold_wcs | comp_delay | 1.5547 | ns | met |
+| pj_comp | comp | ff_hot_wcs | comp_delay | 1.4203 | ns | met |
+| poise_jitter | headroom | ss_cold_high | comp_tail_headroom | 321.90377111 | mV | met on the schematic |
+| poise_jitter | headroom | ss_cold_high | comp_pair_headroom | 377.05580164 | mV | met on the schematic |
 | poise_jitter | headroom | ss_cold_high | reset_on_resistance | 31.844827129 | ohm | met on the schematic |
-| poise_jitter | headroom | ff_hot_low | comp_tail_headroom | 236.71566437 | mV | met on the schematic |
-| poise_jitter | headroom | ff_hot_low | comp_pair_headroom | 258.52591698 | mV | met on the schematic |
+| poise_jitter | headroom | ff_hot_low | comp_tail_headroom | 237.40996815 | mV | met on the schematic |
+| poise_jitter | headroom | ff_hot_low | comp_pair_headroom | 305.51993459 | mV | met on the schematic |
 | poise_jitter | headroom | ff_hot_low | reset_on_resistance | 53.832625844 | ohm | met on the schematic |
-| poise_jitter | headroom | ss_cold_bcs | comp_tail_headroom | 89.148195462 | mV | met on the schematic |
-| poise_jitter | headroom | ss_cold_bcs | comp_pair_headroom | 356.48246434 | mV | met on the schematic |
+| poise_jitter | headroom | ss_cold_bcs | comp_tail_headroom | 89.485857845 | mV | met on the schematic |
+| poise_jitter | headroom | ss_cold_bcs | comp_pair_headroom | 379.00162329 | mV | met on the schematic |
 | poise_jitter | headroom | ss_cold_bcs | reset_on_resistance | 45.692496059 | ohm | met on the schematic |
-| poise_jitter | headroom | ss_hot_bcs | comp_tail_headroom | 137.28493499 | mV | met on the schematic |
-| poise_jitter | headroom | ss_hot_bcs | comp_pair_headroom | 271.30014208 | mV | met on the schematic |
+| poise_jitter | headroom | ss_hot_bcs | comp_tail_headroom | 137.9412537 | mV | met on the schematic |
+| poise_jitter | headroom | ss_hot_bcs | comp_pair_headroom | 316.64538481 | mV | met on the schematic |
 | poise_jitter | headroom | ss_hot_bcs | reset_on_resistance | 58.993804896 | ohm | met on the schematic |
-| poise_jitter | headroom | ff_cold_wcs | comp_tail_headroom | 413.37756471 | mV | met on the schematic |
-| poise_jitter | headroom | ff_cold_wcs | comp_pair_headroom | 346.25494578 | mV | met on the schematic |
+| poise_jitter | headroom | ff_cold_wcs | comp_tail_headroom | 413.785332 | mV | met on the schematic |
+| poise_jitter | headroom | ff_cold_wcs | comp_pair_headroom | 371.949836 | mV | met on the schematic |
 | poise_jitter | headroom | ff_cold_wcs | reset_on_resistance | 31.698523316 | ohm | met on the schematic |
-| poise_jitter | headroom | ff_hot_wcs | comp_tail_headroom | 471.13381126 | mV | met on the schematic |
-| poise_jitter | headroom | ff_hot_wcs | comp_pair_headroom | 256.150108 | mV | met on the schematic |
+| poise_jitter | headroom | ff_hot_wcs | comp_tail_headroom | 471.86674395 | mV | met on the schematic |
+| poise_jitter | headroom | ff_hot_wcs | comp_pair_headroom | 304.49260378 | mV | met on the schematic |
 | poise_jitter | headroom | ff_hot_wcs | reset_on_resistance | 43.82713435 | ohm | met on the schematic |
-| poise_jitter | transfer | ss_cold_high | monotonic | 90.8631 | ps | met on the schematic |
-| poise_jitter | transfer | ss_cold_high | span | 369.078 | ps | met on the schematic |
-| poise_jitter | transfer | ss_cold_high | edge_margin | 3.87594 | ns | met on the schematic |
+| poise_jitter | transfer | ss_cold_high | monotonic | 91.422 | ps | met on the schematic |
+| poise_jitter | transfer | ss_cold_high | span | 368.861 | ps | met on the schematic |
+| poise_jitter | transfer | ss_cold_high | edge_margin | 3.99293 | ns | met on the schematic |
 | poise_jitter | transfer | ss_cold_high | function_corners | 0.0 |  | met on the schematic |
-| poise_jitter | transfer | ss_cold_high | reset_time | 1.7787 | ns | met on the schematic |
-| poise_jitter | transfer | ss_cold_high | reset_residual | 5.70703 | uV | met on the schematic |
-| poise_jitter | transfer | ss_cold_high | ramp_total_capacitance | 1.06459 | pF | met on the schematic |
-| poise_jitter | transfer | ss_cold_high | count_law_bow | 0.634272 | ps | met on the schematic |
-| poise_jitter | transfer | ss_cold_high | memory | 0.196277 | ps | met on the schematic |
-| poise_jitter | transfer | ff_hot_low | monotonic | 88.2134 | ps | met on the schematic |
-| poise_jitter | transfer | ff_hot_low | span | 364.535 | ps | met on the schematic |
-| poise_jitter | transfer | ff_hot_low | edge_margin | 6.32262 | ns | met on the schematic |
+| poise_jitter | transfer | ss_cold_high | reset_time | 1.93148 | ns | met on the schematic |
+| poise_jitter | transfer | ss_cold_high | reset_residual | 3.35389 | uV | met on the schematic |
+| poise_jitter | transfer | ss_cold_high | ramp_total_capacitance | 1.06008 | pF | met on the schematic |
+| poise_jitter | transfer | ss_cold_high | count_law_bow | 0.480565 | ps | met on the schematic |
+| poise_jitter | transfer | ss_cold_high | memory | 0.802574 | ps | met on the schematic |
+| poise_jitter | transfer | ff_hot_low | monotonic | 87.5816 | ps | met on the schematic |
+| poise_jitter | transfer | ff_hot_low | span | 364.48 | ps | met on the schematic |
+| poise_jitter | transfer | ff_hot_low | edge_margin | 6.5223 | ns | met on the schematic |
 | poise_jitter | transfer | ff_hot_low | function_corners | 0.0 |  | met on the schematic |
-| poise_jitter | transfer | ff_hot_low | reset_time | 4.59348 | ns | met on the schematic |
-| poise_jitter | transfer | ff_hot_low | reset_residual | 2.28759 | uV | met on the schematic |
-| poise_jitter | transfer | ff_hot_low | ramp_total_capacitance | 0.899236 | pF | met on the schematic |
-| poise_jitter | transfer | ff_hot_low | count_law_bow | 0.148591 | ps | met on the schematic |
-| poise_jitter | transfer | ff_hot_low | memory | 0.0165665 | ps | met on the schematic |
-| poise_jitter | transfer | ss_cold_bcs | monotonic | 89.0729 | ps | met on the schematic |
-| poise_jitter | transfer | ss_cold_bcs | span | 366.606 | ps | met on the schematic |
-| poise_jitter | transfer | ss_cold_bcs | edge_margin | 6.55217 | ns | met on the schematic |
+| poise_jitter | transfer | ff_hot_low | reset_time | 5.06997 | ns | met on the schematic |
+| poise_jitter | transfer | ff_hot_low | reset_residual | 1.50971 | uV | met on the schematic |
+| poise_jitter | transfer | ff_hot_low | ramp_total_capacitance | 0.891237 | pF | met on the schematic |
+| poise_jitter | transfer | ff_hot_low | count_law_bow | 0.744018 | ps | met on the schematic |
+| poise_jitter | transfer | ff_hot_low | memory | 0.265222 | ps | met on the schematic |
+| poise_jitter | transfer | ss_cold_bcs | monotonic | 90.1706 | ps | met on the schematic |
+| poise_jitter | transfer | ss_cold_bcs | span | 368.11 | ps | met on the schematic |
+| poise_jitter | transfer | ss_cold_bcs | edge_margin | 6.65265 | ns | met on the schematic |
 | poise_jitter | transfer | ss_cold_bcs | function_corners | 0.0 |  | met on the schematic |
-| poise_jitter | transfer | ss_cold_bcs | reset_time | 4.27622 | ns | met on the schematic |
-| poise_jitter | transfer | ss_cold_bcs | reset_residual | 4.27745 | uV | met on the schematic |
-| poise_jitter | transfer | ss_cold_bcs | ramp_total_capacitance | 0.889128 | pF | met on the schematic |
-| poise_jitter | transfer | ss_cold_bcs | count_law_bow | 0.381242 | ps | met on the schematic |
-| poise_jitter | transfer | ss_cold_bcs | memory | 0.264297 | ps | met on the schematic |
-| poise_jitter | transfer | ss_hot_bcs | monotonic | 87.9491 | ps | met on the schematic |
-| poise_jitter | transfer | ss_hot_bcs | span | 363.725 | ps | met on the schematic |
-| poise_jitter | transfer | ss_hot_bcs | edge_margin | 6.41306 | ns | met on the schematic |
+| poise_jitter | transfer | ss_cold_bcs | reset_time | 4.39022 | ns | met on the schematic |
+| poise_jitter | transfer | ss_cold_bcs | reset_residual | 0.717686 | uV | met on the schematic |
+| poise_jitter | transfer | ss_cold_bcs | ramp_total_capacitance | 0.884871 | pF | met on the schematic |
+| poise_jitter | transfer | ss_cold_bcs | count_law_bow | 0.425471 | ps | met on the schematic |
+| poise_jitter | transfer | ss_cold_bcs | memory | 0.691678 | ps | met on the schematic |
+| poise_jitter | transfer | ss_hot_bcs | monotonic | 87.001 | ps | met on the schematic |
+| poise_jitter | transfer | ss_hot_bcs | span | 361.992 | ps | met on the schematic |
+| poise_jitter | transfer | ss_hot_bcs | edge_margin | 6.59829 | ns | met on the schematic |
 | poise_jitter | transfer | ss_hot_bcs | function_corners | 0.0 |  | met on the schematic |
-| poise_jitter | transfer | ss_hot_bcs | reset_time | 4.32236 | ns | met on the schematic |
-| poise_jitter | transfer | ss_hot_bcs | reset_residual | 2.57842 | uV | met on the schematic |
-| poise_jitter | transfer | ss_hot_bcs | ramp_total_capacitance | 0.896293 | pF | met on the schematic |
-| poise_jitter | transfer | ss_hot_bcs | count_law_bow | 0.151597 | ps | met on the schematic |
-| poise_jitter | transfer | ss_hot_bcs | memory | 0.222407 | ps | met on the schematic |
-| poise_jitter | transfer | ff_cold_wcs | monotonic | 90.7683 | ps | met on the schematic |
-| poise_jitter | transfer | ff_cold_wcs | span | 369.18 | ps | met on the schematic |
-| poise_jitter | transfer | ff_cold_wcs | edge_margin | 3.81645 | ns | met on the schematic |
+| poise_jitter | transfer | ss_hot_bcs | reset_time | 4.73954 | ns | met on the schematic |
+| poise_jitter | transfer | ss_hot_bcs | reset_residual | 1.8074 | uV | met on the schematic |
+| poise_jitter | transfer | ss_hot_bcs | ramp_total_capacitance | 0.888957 | pF | met on the schematic |
+| poise_jitter | transfer | ss_hot_bcs | count_law_bow | 0.510762 | ps | met on the schematic |
+| poise_jitter | transfer | ss_hot_bcs | memory | 0.206669 | ps | met on the schematic |
+| poise_jitter | transfer | ff_cold_wcs | monotonic | 91.1587 | ps | met on the schematic |
+| poise_jitter | transfer | ff_cold_wcs | span | 368.766 | ps | met on the schematic |
+| poise_jitter | transfer | ff_cold_wcs | edge_margin | 3.93559 | ns | met on the schematic |
 | poise_jitter | transfer | ff_cold_wcs | function_corners | 0.0 |  | met on the schematic |
-| poise_jitter | transfer | ff_cold_wcs | reset_time | 1.98484 | ns | met on the schematic |
-| poise_jitter | transfer | ff_cold_wcs | reset_residual | 1.81403 | uV | met on the schematic |
-| poise_jitter | transfer | ff_cold_wcs | ramp_total_capacitance | 1.06536 | pF | met on the schematic |
-| poise_jitter | transfer | ff_cold_wcs | count_law_bow | 0.498605 | ps | met on the schematic |
-| poise_jitter | transfer | ff_cold_wcs | memory | 0.219566 | ps | met on the schematic |
-| poise_jitter | transfer | ff_hot_wcs | monotonic | 91.4482 | ps | met on the schematic |
-| poise_jitter | transfer | ff_hot_wcs | span | 370.378 | ps | met on the schematic |
-| poise_jitter | transfer | ff_hot_wcs | edge_margin | 3.6473 | ns | met on the schematic |
+| poise_jitter | transfer | ff_cold_wcs | reset_time | 2.17584 | ns | met on the schematic |
+| poise_jitter | transfer | ff_cold_wcs | reset_residual | 3.52911 | uV | met on the schematic |
+| poise_jitter | transfer | ff_cold_wcs | ramp_total_capacitance | 1.0608 | pF | met on the schematic |
+| poise_jitter | transfer | ff_cold_wcs | count_law_bow | 0.584241 | ps | met on the schematic |
+| poise_jitter | transfer | ff_cold_wcs | memory | 0.510668 | ps | met on the schematic |
+| poise_jitter | transfer | ff_hot_wcs | monotonic | 91.2469 | ps | met on the schematic |
+| poise_jitter | transfer | ff_hot_wcs | span | 369.191 | ps | met on the schematic |
+| poise_jitter | transfer | ff_hot_wcs | edge_margin | 3.86433 | ns | met on the schematic |
 | poise_jitter | transfer | ff_hot_wcs | function_corners | 0.0 |  | met on the schematic |
-| poise_jitter | transfer | ff_hot_wcs | reset_time | 1.75951 | ns | met on the schematic |
-| poise_jitter | transfer | ff_hot_wcs | reset_residual | 15.9569 | uV | met on the schematic |
-| poise_jitter | transfer | ff_hot_wcs | ramp_total_capacitance | 1.07537 | pF | met on the schematic |
-| poise_jitter | transfer | ff_hot_wcs | count_law_bow | 0.486024 | ps | met on the schematic |
-| poise_jitter | transfer | ff_hot_wcs | memory | 1.08682 | ps | met on the schematic |
+| poise_jitter | transfer | ff_hot_wcs | reset_time | 2.25622 | ns | met on the schematic |
+| poise_jitter | transfer | ff_hot_wcs | reset_residual | 2.4918 | uV | met on the schematic |
+| poise_jitter | transfer | ff_hot_wcs | ramp_total_capacitance | 1.06686 | pF | met on the schematic |
+| poise_jitter | transfer | ff_hot_wcs | count_law_bow | 0.550684 | ps | met on the schematic |
+| poise_jitter | transfer | ff_hot_wcs | memory | 0.320808 | ps | met on the schematic |

@@ -43,7 +43,11 @@ The failures are listed in the table below, oldest first.
 | 32 | A Magic script with a Tcl error left the old GDS in place and make went on | Magic exits 0 after a Tcl error | The Makefile removes the GDS before Magic runs, so its check for a written file fails |
 | 33 | The comparator's extracted delay was about 0.5 ns longer than its schematic's | The pair's drain stripes couple to the tail stripes and Metal3 buses cross the rows: 23.5 fF on amp against a 3 fF estimate, 34 fF on mirror and 33 fF on sense | Accepted. comp_delay (2.0 ns at ss_cold, extracted) and the transfer rows hold, and the whole-circuit benches simulate the extraction |
 | 34 | The memory row read 5.2 ps at ss_hot with the drawn blocks extracted, against 2 ps | RAMP's reset takes the pair's input from about 0.4 V to 0 V. With 3 µm load fingers the diode sat at 0.43 V, so M1 (source at 0.49 V) was in triode and the tail followed the mirror node, whose recovery also carried the tail bias's kick from the reset. The tail was still moving 2.2 mV at release and coupled about 0.34 fC more onto RAMP after the earlier edge of 1111 through M1's gate-source capacitance. The I_DC cascode's own recovery gave 0.13 fC of the other sign. Both were found by splitting RAMP's current into its four blocks in a transfer run at ss_hot | Load fingers of 5.25u/0.35u (same W/L as 7.5u/0.5u, half the gate area), so M1 stays saturated with RAMP at 0 V, and 864 µm² of tail bias decoupling. Memory 0.22 to 0.65 ps at the four corners with C8 at 6 µm (memory attempts below) |
-| 35 | From zero supplies at ss_cold no period gives its edge in 90 periods | Not found yet. RAMP crosses VREF on time, but the comparator takes more than 3 ns, so the latch sets after CLR holds it | Open, listed in `signoff/pending` |
+| 35 | From zero supplies at ss_cold only every second period gives its edge | Not found yet. With the comparator of failure 34 RAMP crosses VREF about 16.1 ns into the period and the latch sets 4.5 ns later, after CLR, against 2.4 ns in the steady transfer bench. The bench's IREF sink stays saturated | Open, listed in `signoff/pending` |
+| 36 | pj_mod gave one STEER pulse in slot 0 of the first modulator period with JW = -512 held from reset | The accumulator reset to 0 and the decision is acc ≥ 0 | The accumulator resets to -1, and the rtl bench counts ones from the first period after reset |
+| 37 | The ones density read half a code low between the ends of the word range | The dither ran from -64 to +63 codes, a mean of -0.5 code | An odd dither from -63 to +63 with zero mean, its magnitude shifted near the ends; the rtl bench holds the density within a quarter of a code |
+| 38 | The modulator missed setup by 1.36 ns at the slow corner in the stock flow | Dither shift, two adds and the accumulator formed one path | The step input is registered a slot ahead, the accumulator keeps its decision in its top bit and updates one edge later; +0.19 ns at the slow corner, bits unchanged against the integer model |
+| 39 | The model's 16 settled delays differed from the whole circuit's by up to 0.93 ps at tt | The ramp run set its latch from a bench source at a nominal step per one, so its comparator recovered at other times than in the core | The ramp run holds the core's latch and output buffer; its edges agree with the whole circuit's within 0.04 ps at every corner (model_pattern_agreement attempts below) |
 
 ## 2 Attempts at missed limits
 
@@ -70,6 +74,9 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | memory | 3 | Loads 7.5u/0.5u, 544 µm² decoupling, drawn | 0.01 to 1.81 ps (ss_hot), met, but comp_delay 2.1998 ns at ss_cold | `signoff sim ... transfer`, extracted |
 | memory | 4 | Loads 5.25u/0.35u, 864 µm² decoupling, drawn | 0.06 to 0.82 ps (ss_cold), met at every corner | `signoff sim ... transfer`, extracted |
 | memory | 5 | Attempt 4 with C8 at 6 µm (jitter attempt 12), drawn | 0.22 to 0.65 ps (ss_hot), met at every corner, reset_time 1.66 ns at ss_cold. Adopted | `signoff sim ... transfer`, extracted |
+| model_pattern_agreement | 1 | Ramp run with the core's latch, set by its comparator (failure 39), the routed STEER skew of 7 ps in both sequences | 0.79 ps at tt | `signoff sim ... model --corner tt`, extracted |
+| model_pattern_agreement | 2 | Attempt 1, the pattern sequence without the routed skew, since the whole-circuit reference drives STEER from the bench's bridge and kit buffer | 0.42 (tt), 0.61 (ss_cold), 1.05 (ss_hot) and 0.82 ps (ff_hot) against 0.5 ps. At ss_hot the error grows by about 0.3 ps a one (the model's span 1.1 ps short), at ff_hot the single ones read 0.5 to 0.8 ps early | `signoff sim ... model`, extracted |
+| model_pattern_agreement | 3 | Attempt 2 with each pattern's charge read at its own rise to 5 mV under the trip, in case the current after the last steered slot still differs from the table | 0.43, 0.60, 1.05 and 0.83 ps, no change, so the error is not in the last part of the ramp. Not adopted | attempt 2's records rerun through the model by hand |
 | steer_run_charge | 1 | First drawn steered cell, its driver's output wires 0.19 µm from their gate wires | -0.021 fC at tt (RAMP at 0.30 V) against 0.015 fC | `signoff sim signoff/pj_steer.toml steer`, extracted |
 | steer_run_charge | 2 | Driver outputs moved 0.5 µm from the gate wires, STEER through a kit sg13g2_buf_2 | 0.0089 (tt) to 0.0151 fC (ss_cold), where the buffer widens the 2.5 ns pulse by 7.4 ps | `signoff run signoff/pj_steer.toml`, extracted |
 | steer_run_charge | 3 | Same cell, STEER straight from a 50 Ω source, since the logic's pulse-width error has its own item (steer_skew_row) | 0.0101 (ss_cold) to 0.0159 fC (ss_hot), 0.0151 fC at tt. gate_dump lags gate_ramp by 26 to 38 ps in the cell's own driver. Lengthening the gate_ramp inverter to line up the edges gave 0.036 to 0.039 fC in a trial | `signoff run signoff/pj_steer.toml`, extracted |

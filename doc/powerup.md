@@ -7,7 +7,7 @@ first period from which every delay stays within 1 ps of the settled one (drawn 
 
 | Corner | Settled after (ns) | Settled delay (ns) | Missing edges after | IREF pin (V) | Run |
 |---|---|---|---|---|---|
-| tt | 1102.53 | 14.8848 | 0 | 0.359387 | measured |
+| tt | 1102.53 | 14.6197 | 0 | 0.359543 | measured |
 | ss_cold | | | | | failed: powerup ss_cold: the post of bench powerup exited with 1: powerup: one of the last periods gave no single edge; see build/signoff/poise_jitter-powerup.sim.powerup/spec/powerup/ss_cold/post.log |
-| ss_hot | 1242.53 | 17.7057 | 0 | 0.22704 | measured |
-| ff_hot | 1042.53 | 11.8639 | 0 | 0.557329 | measured |
+| ss_hot | 1362.52 | 17.2514 | 0 | 0.227297 | measured |
+| ff_hot | 1162.52 | 11.4372 | 0 | 0.55757 | measured |
