@@ -331,7 +331,7 @@ figures come from one ``signoff run`` of every configuration unless another run 
      - serious
      - Own rows count_law_bow (at most 3 ps, with the charge per run at its 0.015 fC
        budget the second harmonic stays below -40 dBc) and memory (at most 2 ps) on the
-       transfer bench at every corner: 0.19 to 1.42 ps and 0.03 to 5.24 ps, which misses at ss_hot and is open. The drawn steered cell's
+       transfer bench at every corner: 0.19 to 1.42 ps and 0.03 to 5.24 ps in that run, the memory missed at ss_hot. Its cause and repair are case G5 of section 9. The drawn steered cell's
        configuration holds its charge per run at four corners and three RAMP levels
        (row steer_run_charge, 0.0101 to 0.0159 fC, open at tt and ss_hot).
    * - R3
@@ -343,9 +343,9 @@ figures come from one ``signoff run`` of every configuration unless another run 
        trip, each level's noise current is integrated as charge through the window,
        and the charge is divided by the node's capacitance times its slew at the
        inverter's trip. The row prints the larger of the two totals on the extracted
-       comparator: 11.8 ps (tt) to 15.8 ps (ss_hot). The row is open. Attempts 4 to 9 in ``doc/failures.md``
+       comparator: 11.8 ps (tt) to 15.8 ps (ss_hot) in that run. Attempts 4 to 9 in ``doc/failures.md``
        show the trade: a decision long enough to meet the row leaves the reset too
-       short at ss_cold.
+       short at ss_cold. With the comparator of case G5 (attempt 12) the row is met.
    * - R4
      - The reset rows could both pass with RAMP not reset (finding 18).
      - minor
@@ -357,7 +357,7 @@ figures come from one ``signoff run`` of every configuration unless another run 
      - minor
      - ``make powerup`` ramps both supplies from zero in 100 ns with IREF drawn by an
        NMOS mirror and records the time to a delay within 1 ps of its settled value
-       in ``doc/powerup.md``: 1.04 to 1.24 µs at tt, ss_hot and ff_hot. At ss_cold no edge appears in 90 periods, which is open.
+       in ``doc/powerup.md``: 1.10 to 1.36 µs at tt, ss_hot and ff_hot with the comparator of case G5. At ss_cold only every second period gives its edge, which is open.
    * - R6
      - No block had been run at the crossings of the ranges.
      - minor
@@ -422,7 +422,9 @@ The findings are listed in the table below with what was done about each.
        whose periods are settling.
      - medium
      - The configurations now run side by side. The measured time of the whole check
-       is 41.8 minutes on 8 cores (``.ci/run`` in a clean clone), over the 30 minutes aimed at. Not fixed otherwise.
+       was 41.8 minutes on 8 cores (``.ci/run`` in a clean clone), over the 30 minutes aimed
+       at. The model bench (about 7.5 minutes a corner), the flow (about 2.5 minutes) and two
+       more faults have lengthened it since. Not fixed otherwise.
    * - E5
      - The planted I_DC fault was caught only because the transfer post stopped on a
        missing settling edge.
@@ -444,7 +446,7 @@ comparator was found too slow afterwards (attempt 8).
 
 The real-number model, the modulator's bench and flow and the top level were built last, and
 the findings of the plan's review that bind them are covered as given in the table below,
-with the cases met on the way. Figures come from FIGURE_RUN.
+with the cases met on the way. Figures come from one ``signoff run`` of every configuration in a clean clone (the check that CI runs).
 
 .. list-table::
    :header-rows: 1
@@ -458,7 +460,7 @@ with the cases met on the way. Figures come from FIGURE_RUN.
        the harmonic bins, so the -50 dBc stretch row could not be read.
      - The model bench runs the 80% tone at 1/64 for 262144 periods, rectangular window, and
        takes the largest line within two bins of each of the 2nd to 5th harmonics. Rows
-       harmonic and harmonic_stretch at every corner: HARMONIC_FIGURES.
+       harmonic and harmonic_stretch at every corner: -55.4 dBc (ss_hot) to -50.2 dBc (ss_cold), so both rows are met, the stretch row by 0.2 dB.
        ``tests/test_model.py`` holds a spur one and two bins off a harmonic, found, and three
        bins off, not.
    * - 14
@@ -473,10 +475,11 @@ with the cases met on the way. Figures come from FIGURE_RUN.
      - The model takes each of the 16 pattern charges from a settled ramp run of mirror,
        steered cell, ramp, comparator and latch at the same corner, drawn blocks extracted. Own
        row model_pattern_agreement: the model's 16 settled delays against the whole circuit's
-       on the transfer sequence, at most 0.5 ps, PATTERN_FIGURES.
+       on the transfer sequence, at most 0.5 ps, 0.42 ps (tt) to 1.05 ps (ss_hot), which misses at three corners and is open in
+       ``signoff/pending`` after three recorded attempts.
    * - second review, case 3
      - The routed logic's STEER rise and fall delays differ, which adds a charge per run of ones.
-     - The flow bench reports the difference on the routed netlist: SKEW_FIGURES (own row
+     - The flow bench reports the difference on the routed netlist: 7.0 ps at the slow corner and 2.2 ps at the fast one (own row
        steer_skew, at most 15 ps, the 0.015 fC budget at the 1 µA unit). The model bench reads
        the larger of the two and adds it, times the unit current, to every run of ones in the
        tone. The pattern comparison runs without it, since the whole-circuit reference drives
@@ -499,7 +502,8 @@ with the cases met on the way. Figures come from FIGURE_RUN.
        the dither shift, both adds and the accumulator were one path.
      - The step input is registered a slot ahead, the accumulator holds its decision in its top
        bit and updates one edge later, and slot 0's step is split over two edges. The rtl bench
-       compares the bits with the integer model in every slot: FLOW_FIGURES.
+       compares the bits with the integer model in every slot: no routing violation, +0.19 ns of setup and +0.06 ns of hold slack at the
+       worst of the slow and fast corners with the 5% derate.
    * - G4
      - The model's ramp run set its latch from a bench source at a nominal step per one, so its
        comparator recovered from its decision at other times than in the core, and the pattern
@@ -510,5 +514,5 @@ with the cases met on the way. Figures come from FIGURE_RUN.
      - The memory row read 5.2 ps at ss_hot (failure 34 of ``doc/failures.md``).
      - The comparator's loads are 5.25u/0.35u fingers, so the pair stays saturated while RAMP is
        reset, and its tail bias carries 864 µm² of decoupling. The memory row reads
-       MEMORY_FIGURES, and the jitter row JITTER_FIGURES.
+       0.22 to 0.65 ps over the corners, and the jitter row 10.7 to 14.3 ps.
 

@@ -42,64 +42,64 @@ The blocks are listed in the table below.
 
 ## 2 Results
 
-The figures below come from one run of `make signoff` (the check that CI runs), which runs
-`signoff run` on every configuration in `signoff/`. In every whole-circuit bench pj_ramp, pj_steer and pj_comp are
-simulated from their extracted layouts (capacitance only), and pj_mirror, pj_latch, pj_obuf
-and the kit's buffers from their schematics with estimated wire loads; pj_mod runs in
-co-simulation. Each row is held at the corners named, and the worst value is given.
+The figures below come from one run of `make signoff` (the check that CI runs) in a clean
+clone with an empty HOME on 8 cores, which runs `signoff run` on every configuration in
+`signoff/`. In every whole-circuit bench pj_ramp, pj_steer and pj_comp are simulated from
+their extracted layouts (capacitance only), and pj_mirror, pj_latch, pj_obuf and the kit's
+buffers from their schematics with estimated wire loads, while pj_mod runs in co-simulation.
+The model rows come from the real-number model, whose parameters are taken from block runs at
+the same corner. Each row is held at the corners named in the datasheet, and the worst value
+is given.
 
-| Row | Limit | Figure | Where | Bench | Status |
-|---|---|---|---|---|---|
-| monotonic (least step) | ≥ 0 ps | 89.1 ps | ff_hot | transfer | met |
-| span | ≥ 300 ps | 366.1 ps | ff_hot | transfer | met |
-| edge_margin | ≥ 3 ns | 3.81 ns | ss_hot | transfer | met |
-| function_corners (missing edges) | 0 | 0 | all four corners | transfer | met |
-| function_typical (tone peak to peak) | ≥ 240 ps | 291.3 ps | tt | sine | met |
-| function_typical_edges | 0 | 0 | tt | sine | met |
-| power (analog) | ≤ 0.5 mW | 0.293 mW | tt | sine | met |
-| mismatch_edges | 0 | 0 | ss_cold and ss_hot, 30 samples each | mc | met |
-| mismatch_span | ≥ 250 ps | 367.4 ps | ss_cold, sample 2 | mc | met |
-| jitter (estimate from .noise) | ≤ 15 ps | 15.76 ps | ss_hot | noise | missed, open |
-| count_law_bow (own row) | ≤ 3 ps | 1.42 ps | ss_cold | transfer | met |
-| memory (own row) | ≤ 2 ps | 5.24 ps | ss_hot | transfer | missed, open |
-| reset_residual (own row) | ≤ 100 µV | 56.2 µV | ss_hot | transfer | met |
-| ramp_total_capacitance (own row) | ≤ 1.10 pF | 1.074 pF | ss_hot | transfer | met |
-| reset_time (own row) | ≥ 1.0 ns | 1.55 ns | ss_cold | transfer | met |
-| comp_tail_headroom (own row) | ≥ 0 mV | 89.5 mV | ss_cold | headroom | met |
-| comp_pair_headroom (own row) | ≥ 0 mV | 255.9 mV | ff_hot | headroom | met |
-| reset_on_resistance (own row) | ≤ 300 Ω | 59.0 Ω | ss_hot | headroom | met |
-| model_agreement, harmonic | | | | model | not built |
-| rtl_bench, rtl_reset, flow rows | | | | rtl, flow | not built |
-
-The jitter row is an estimate from .noise, since ngspice has no periodic noise analysis. It
-prints the larger of two totals: with the comparator's input noise over the band of its delay
-at the static trip (12.5 ps at ss_hot), and with the noise current into its decision node
-integrated as charge along the decision (15.8 ps at ss_hot). At ss_hot the terms are 2.7 ps
-(reset), 7.1 ps (currents into RAMP), 9.9 ps (comparator, static) and 13.8 ps (comparator,
-window). Every bench settles for 40 periods and fails when RAMP's crossing still moves by more
-than 0.05 ps between its last two settling periods.
+| Row | Limit | Figure | Where | Range over corners | Bench | View | Status |
+|---|---|---|---|---|---|---|---|
+| monotonic | ≥ 0 ps | 88.963 ps | ff_hot | 88.963 to 91.29 ps | transfer | schematic, drawn blocks extracted | met |
+| span | ≥ 300 ps | 365.71 ps | ff_hot | 365.71 to 369.27 ps | transfer | schematic, drawn blocks extracted | met |
+| edge_margin | ≥ 3 ns | 4.015 ns | ss_hot | 4.015 to 6.4614 ns | transfer | schematic, drawn blocks extracted | met |
+| function_corners | ≤ 0 | 0 | tt | | transfer | schematic, drawn blocks extracted | met |
+| function_typical | ≥ 240 ps | 290.56 ps | tt | | sine | schematic, drawn blocks extracted | met |
+| function_typical_edges | ≤ 0 | 0 | tt | | sine | schematic, drawn blocks extracted | met |
+| mismatch_edges | ≤ 0 | 0 | ss_cold sample 1 | | mc | schematic, drawn blocks extracted | met |
+| mismatch_span | ≥ 250 ps | 364.21 ps | ss_hot sample 1 | 364.21 to 377.96 ps | mc | schematic, drawn blocks extracted | met |
+| jitter | ≤ 15 ps | 14.279 ps | ss_hot | 10.662 to 14.279 ps | noise | schematic, drawn blocks extracted | met |
+| power | ≤ 0.5 mW | 0.29712 mW | tt | | sine | schematic, drawn blocks extracted | met |
+| model_agreement | ≤ 5 % | 0.26304 % | ss_hot | 0.05649 to 0.26304 % | model | model (block runs, drawn blocks extracted) | met |
+| harmonic | ≤ -40 dBc | -50.2 dBc | ss_cold | -55.4 to -50.2 dBc | model | model (block runs, drawn blocks extracted) | met |
+| harmonic_stretch | ≤ -50 dBc | -50.2 dBc | ss_cold | -55.4 to -50.2 dBc | model | model (block runs, drawn blocks extracted) | met (stretch row) |
+| rtl_bench | ≤ 0 | 0 | | | rtl | RTL in Icarus | met |
+| rtl_reset | ≤ 0 | 0 | | | rtl | RTL in Icarus | met |
+| flow_routed | ≤ 0 | 0 | | | flow | routed modulator | met |
+| flow_setup | ≥ 0 ns | 0.1859 ns | slow and fast | | flow | routed modulator | met |
+| flow_hold | ≥ 0 ns | 0.0611 ns | slow and fast | | flow | routed modulator | met |
+| comp_tail_headroom (own row) | ≥ 0 mV | 89.857 mV | ss_cold | 89.857 to 471.33 mV | headroom | schematic, drawn blocks extracted | met |
+| comp_pair_headroom (own row) | ≥ 0 mV | 304.4 mV | ff_hot | 304.4 to 379.08 mV | headroom | schematic, drawn blocks extracted | met |
+| reset_time (own row) | ≥ 1 ns | 1.6578 ns | ss_cold | 1.6578 to 4.9083 ns | transfer | schematic, drawn blocks extracted | met |
+| reset_residual (own row) | ≤ 100 uV | 15.066 uV | ss_hot | 1.1328 to 15.066 uV | transfer | schematic, drawn blocks extracted | met |
+| ramp_total_capacitance (own row) | ≤ 1.1 pF | 1.0661 pF | ss_hot | 0.88947 to 1.0661 pF | transfer | schematic, drawn blocks extracted | met |
+| count_law_bow (own row) | ≤ 3 ps | 0.99397 ps | ss_cold | 0.2494 to 0.99397 ps | transfer | schematic, drawn blocks extracted | met |
+| memory (own row) | ≤ 2 ps | 0.64685 ps | ss_hot | 0.22154 to 0.64685 ps | transfer | schematic, drawn blocks extracted | met |
+| model_pattern_agreement (own row) | ≤ 0.5 ps | 1.0495 ps | ss_hot | 0.42318 to 1.0495 ps | model | model (block runs, drawn blocks extracted) | missed, open |
+| reset_on_resistance (own row) | ≤ 300 ohm | 58.994 ohm | ss_hot | 39.411 to 58.994 ohm | headroom | schematic, drawn blocks extracted | met |
+| steer_skew (own row) | ≤ 15 ps | 7 ps | slow and fast | | flow | routed modulator | met |
 
 Each drawn block also has a configuration of kind analog, with DRC, LVS and one row on that
-block alone, given in the table below from the same run.
+block alone simulated from its extracted layout, given in the table below from the same run.
 
 | Block | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|---|
-| pj_ramp | ramp_capacitance (MIM, switch and wiring) | ≤ 0.98 pF | 0.978 pF | ss_hot | met |
-| pj_steer | steer_run_charge (charge per run of ones) | ≤ 0.015 fC | 0.0159 fC | ss_hot | missed, open |
-| pj_comp | comp_delay (VREF crossing to output) | ≤ 2.2 ns | 2.01 ns | ss_cold | met |
+| pj_ramp | ramp_capacitance | ≤ 0.98 pF | 0.97764 pF | ss_hot | met |
+| pj_steer | steer_run_charge | ≤ 0.015 fC | 0.015898 fC | ss_hot | missed, open |
+| pj_comp | comp_delay | ≤ 2.2 ns | 1.9982 ns | ss_cold | met |
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot
-(1.08 V, 125 C, wcs passives) and ff_hot (1.32 V, 125 C, bcs passives). Every open item, with
-its figure and reason, is listed in `signoff/pending`, and the design's failures and the
-attempts at missed rows in `doc/failures.md`.
+pj_ramp and pj_comp end with SIGNOFF PASS. pj_steer and poise_jitter end with SIGNOFF OPEN,
+since the rows and items in `signoff/pending` are open: the model's pattern agreement, the
+steered cell's charge per run, and the goal on the modulator's power, which the sign-off
+command cannot read in this configuration (its reason starts with `tool:`). The four planted
+faults (a miscounted I_DC leg, a missing gate via in pj_ramp, the dither not shifted near the
+ends of the word range, and a dump switch with a short gate) are each caught by the row or
+check they name.
 
-The shortest bench of each block was also run at six crossings of the ranges (`make
-crossings`, results in `doc/crossings.md`), and the whole circuit from zero supplies with a
-transistor IREF sink (`make powerup`, results in `doc/powerup.md`). From power-up the delay
-settles within 1 ps after 1.04 to 1.24 µs at tt, ss_hot and ff_hot. At ss_cold no edge
-appears, which is open.
-
-The transfer curve at every corner and the injected tone at tt from the same run are shown
+The transfer curve at every corner and the injected tone at tt, from the same run, are shown
 below. Both plots are generated by `make plots` (`pjmeas/plots.py`) from the last sign-off run.
 
 ![Transfer](doc/transfer.png)

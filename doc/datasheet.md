@@ -44,7 +44,7 @@ The pins of the top level (`spice/poise_jitter.sp`) are listed in the table belo
 | IREF | input | 10 µA drawn out of the pin | reference current; the pin sits between 0.16 V (ss_cold) and 0.64 V (ff_hot) |
 | VREF | input | 0.40 V, at most 0.42 V | comparator threshold |
 | CLK | input | 400 MHz | slot clock |
-| RST_N | input | logic | asynchronous reset of the modulator, low active |
+| RST_N | input | logic | reset of the modulator, low active, asserted asynchronously and released from a CLK register |
 | MODE | input | logic | 0 modulator, 1 fixed pattern from JW[3:0] |
 | JW[9:0] | input | two's complement | jitter word, sampled in slot 7 |
 | SYNC | output | logic | high during slot 0 |
@@ -68,19 +68,52 @@ each corner named there.
 ## 4 Results
 
 The results are listed in the table below. They come from one run of `make signoff`, the
-check that CI runs, on RESULT_RUN. Each row holds at every corner of section 3 unless its
-corners are named, and the worst value is given with its corner. In every whole-circuit bench
+check that CI runs, in a clean clone with an empty HOME on 8 cores (CI=true, 2026-12-23).
+Each row holds at every corner of section 3 unless its corners are named, and the worst value is given with its corner. In every whole-circuit bench
 pj_ramp, pj_steer and pj_comp are simulated from their extracted layouts (capacitance only),
 pj_mirror, pj_latch, pj_obuf and the kit's buffers from their schematics with estimated wire
 loads, and pj_mod in co-simulation. The view column says which figure comes from the model,
 from the schematic with extracted blocks, or from an extracted layout alone.
 
-RESULT_TABLE
+| Row | Limit | Figure | Where | Range over corners | Bench | View | Status |
+|---|---|---|---|---|---|---|---|
+| monotonic | ≥ 0 ps | 88.963 ps | ff_hot | 88.963 to 91.29 ps | transfer | schematic, drawn blocks extracted | met |
+| span | ≥ 300 ps | 365.71 ps | ff_hot | 365.71 to 369.27 ps | transfer | schematic, drawn blocks extracted | met |
+| edge_margin | ≥ 3 ns | 4.015 ns | ss_hot | 4.015 to 6.4614 ns | transfer | schematic, drawn blocks extracted | met |
+| function_corners | ≤ 0 | 0 | tt | | transfer | schematic, drawn blocks extracted | met |
+| function_typical | ≥ 240 ps | 290.56 ps | tt | | sine | schematic, drawn blocks extracted | met |
+| function_typical_edges | ≤ 0 | 0 | tt | | sine | schematic, drawn blocks extracted | met |
+| mismatch_edges | ≤ 0 | 0 | ss_cold sample 1 | | mc | schematic, drawn blocks extracted | met |
+| mismatch_span | ≥ 250 ps | 364.21 ps | ss_hot sample 1 | 364.21 to 377.96 ps | mc | schematic, drawn blocks extracted | met |
+| jitter | ≤ 15 ps | 14.279 ps | ss_hot | 10.662 to 14.279 ps | noise | schematic, drawn blocks extracted | met |
+| power | ≤ 0.5 mW | 0.29712 mW | tt | | sine | schematic, drawn blocks extracted | met |
+| model_agreement | ≤ 5 % | 0.26304 % | ss_hot | 0.05649 to 0.26304 % | model | model (block runs, drawn blocks extracted) | met |
+| harmonic | ≤ -40 dBc | -50.2 dBc | ss_cold | -55.4 to -50.2 dBc | model | model (block runs, drawn blocks extracted) | met |
+| harmonic_stretch | ≤ -50 dBc | -50.2 dBc | ss_cold | -55.4 to -50.2 dBc | model | model (block runs, drawn blocks extracted) | met (stretch row) |
+| rtl_bench | ≤ 0 | 0 | | | rtl | RTL in Icarus | met |
+| rtl_reset | ≤ 0 | 0 | | | rtl | RTL in Icarus | met |
+| flow_routed | ≤ 0 | 0 | | | flow | routed modulator | met |
+| flow_setup | ≥ 0 ns | 0.1859 ns | slow and fast | | flow | routed modulator | met |
+| flow_hold | ≥ 0 ns | 0.0611 ns | slow and fast | | flow | routed modulator | met |
+| comp_tail_headroom (own row) | ≥ 0 mV | 89.857 mV | ss_cold | 89.857 to 471.33 mV | headroom | schematic, drawn blocks extracted | met |
+| comp_pair_headroom (own row) | ≥ 0 mV | 304.4 mV | ff_hot | 304.4 to 379.08 mV | headroom | schematic, drawn blocks extracted | met |
+| reset_time (own row) | ≥ 1 ns | 1.6578 ns | ss_cold | 1.6578 to 4.9083 ns | transfer | schematic, drawn blocks extracted | met |
+| reset_residual (own row) | ≤ 100 uV | 15.066 uV | ss_hot | 1.1328 to 15.066 uV | transfer | schematic, drawn blocks extracted | met |
+| ramp_total_capacitance (own row) | ≤ 1.1 pF | 1.0661 pF | ss_hot | 0.88947 to 1.0661 pF | transfer | schematic, drawn blocks extracted | met |
+| count_law_bow (own row) | ≤ 3 ps | 0.99397 ps | ss_cold | 0.2494 to 0.99397 ps | transfer | schematic, drawn blocks extracted | met |
+| memory (own row) | ≤ 2 ps | 0.64685 ps | ss_hot | 0.22154 to 0.64685 ps | transfer | schematic, drawn blocks extracted | met |
+| model_pattern_agreement (own row) | ≤ 0.5 ps | 1.0495 ps | ss_hot | 0.42318 to 1.0495 ps | model | model (block runs, drawn blocks extracted) | missed, open |
+| reset_on_resistance (own row) | ≤ 300 ohm | 58.994 ohm | ss_hot | 39.411 to 58.994 ohm | headroom | schematic, drawn blocks extracted | met |
+| steer_skew (own row) | ≤ 15 ps | 7 ps | slow and fast | | flow | routed modulator | met |
 
 The drawn blocks have configurations of their own, with DRC, LVS and one row on the block
-alone, as given in the table below from the same run.
+alone, simulated from its extracted layout, as given in the table below from the same run.
 
-BLOCK_TABLE
+| Block | Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|---|
+| pj_ramp | ramp_capacitance | ≤ 0.98 pF | 0.97764 pF | ss_hot | met |
+| pj_steer | steer_run_charge | ≤ 0.015 fC | 0.015898 fC | ss_hot | missed, open |
+| pj_comp | comp_delay | ≤ 2.2 ns | 1.9982 ns | ss_cold | met |
 
 ## 5 Transfer and injected tone
 
@@ -103,7 +136,16 @@ over the band of its delay at the static trip, and with the noise current into i
 node integrated as charge along the decision (the window estimate), divided by the node's
 capacitance times its slew. The terms are listed in the table below (rms, same run).
 
-JITTER_TABLE
+| Term | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| reset switch (kT/C at release) | 2.15 ps | 2.06 ps | 2.75 ps | 2.37 ps |
+| currents into RAMP | 6.36 ps | 5.87 ps | 7.08 ps | 6.89 ps |
+| comparator, static trip over 1/(2·t_d) | 7.45 ps | 6.01 ps | 11.15 ps | 9.04 ps |
+| comparator, window estimate | 8.62 ps | 8.66 ps | 12.09 ps | 10.53 ps |
+| latch and output buffer | 0.01 ps | 0.02 ps | 0.03 ps | 0.01 ps |
+| total with the static comparator term | 10.03 ps | 8.65 ps | 13.49 ps | 11.61 ps |
+| total with the window term (the row) | 10.93 ps | 10.66 ps | 14.28 ps | 12.80 ps |
+| comparator delay t_d, crossing to its output | 1.61 ns | 2.14 ns | 1.55 ns | 1.41 ns |
 
 ## 7 Power-up
 
@@ -112,7 +154,12 @@ Both supplies rise from zero in 100 ns with IREF drawn by an NMOS mirror, RST_N 
 extracted). The time to the first period from which every delay stays within 1 ps of its
 settled value is listed in the table below.
 
-POWERUP_TABLE
+| Corner | Settled after | Settled delay | IREF pin |
+|---|---|---|---|
+| tt | 1.10 µs | 14.620 ns | 0.36 V |
+| ss_cold | no settled delay | | |
+| ss_hot | 1.36 µs | 17.251 ns | 0.23 V |
+| ff_hot | 1.16 µs | 11.437 ns | 0.56 V |
 
 At ss_cold only every second period gives its edge after power-up, which is open (section 10).
 
@@ -134,7 +181,8 @@ The layouts are shown below, from their GDS by `layout/plot.py`.
 ![pj_comp](pj_comp_layout.png)
 
 pj_mod goes through the kit's stock OpenROAD flow at 400 MHz (`make flow`) with the slow and fast
-Liberty and a 5% derate. FLOW_SENTENCE
+Liberty and a 5% derate. Its figures are in section 4, and its settings and constraints in
+`flow/README.md`.
 
 ## 9 Design tables
 
@@ -142,16 +190,33 @@ The timing of a period as built is given in the table below, from the transfer b
 same run. The crossing is RAMP's rise through VREF, the latch set is RST's rise, and the release
 is 1.25 ns before slot 0.
 
-TIMING_TABLE
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| edge delay of 0000, from the start of slot 0 | 15.734 ns | 17.806 ns | 17.353 ns | 14.178 ns |
+| edge delay of 1111 | 15.366 ns | 17.437 ns | 16.985 ns | 13.812 ns |
+| crossing to latch set (comparator, wire and latch input) | 1.81 ns | 2.42 ns | 1.91 ns | 1.56 ns |
+| latch set to the next release (reset time, least) | 3.47 ns | 1.66 ns | 2.10 ns | 4.91 ns |
+| latest crossing to the next release (edge margin) | 5.28 ns | 4.07 ns | 4.02 ns | 6.46 ns |
+| total RAMP capacitance | 0.974 pF | 1.062 pF | 1.066 pF | 0.889 pF |
 
 The headroom of the comparator's stacks and the reset switch, from the headroom bench, are given
 in the table below. The margins are V_SD less the saturation voltage with both inputs at VREF.
 
-HEADROOM_TABLE
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| comparator tail source, margin | 264 mV | 90 mV | 138 mV | 471 mV |
+| comparator input device on RAMP, margin | 355 mV | 379 mV | 317 mV | 304 mV |
+| reset switch resistance with I_DC flowing | 39.4 Ω | 45.7 Ω | 59.0 Ω | 43.8 Ω |
 
 The power is given in the table below.
 
-POWER_TABLE
+| Supply | Figure | Run | View |
+|---|---|---|---|
+| VDDA, analog core over the tone run | 0.297 mW at tt | sine bench | schematic, drawn blocks extracted |
+| VDDD, modulator at 400 MHz | 3.32 mW at typical (1.20 V, 25 °C) | flow bench, OpenSTA with propagated activity | routed modulator |
+
+The modulator's figure is an estimate from switching activity propagated by OpenSTA, with JW and
+MODE toggling 0.0625 times a cycle, and not from a simulation.
 
 ## 10 Open items
 
@@ -159,4 +224,10 @@ The items still open are listed in the table below. Each is still run and printe
 in `signoff/pending`. The design's failures and the attempts at missed rows are kept in
 `doc/failures.md`.
 
-OPEN_TABLE
+| Item | Figure | Status |
+|---|---|---|
+| model_pattern_agreement (own row) | 0.42 ps (tt) to 1.05 ps (ss_hot) against 0.5 ps | three recorded attempts, cause not found |
+| steer_run_charge (pj_steer) | 0.0151 fC (tt), 0.0159 fC (ss_hot) against 0.015 fC | three recorded attempts, the cell's own driver skews its two gates by 26 to 38 ps |
+| steer_run_charge at the crossings | 0.0152 to 0.0235 fC at three of six crossings | same cause |
+| comparator delay against the plan | 2.4 ns from the crossing to the latch at ss_cold against the plan's 1.0 ns | the reset keeps 1.66 ns, and every row that depends on it is met |
+| power-up at ss_cold | only every second period gives its edge | cause not found |
