@@ -288,8 +288,8 @@ def compare(folder, parameters, report, pattern_out, tone_out, vdd, vddd):
     full_scale = transistors[0b0000] - transistors[0b1111]
     worst, error = pattern_error(model, transistors)
     sequence = tone_delays(read_delays(tone_out), tone_sequence())
-    order, harmonic = model_spectrum.worst_harmonic(sequence, TONE_RATE)
     _, levels = model_spectrum.harmonic_levels(sequence, TONE_RATE)
+    order, harmonic = model_spectrum.worst_harmonic(levels)
 
     # row figures
     lines = [

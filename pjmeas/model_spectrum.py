@@ -50,11 +50,10 @@ def harmonic_levels(delays, rate, orders=HARMONICS, reach=REACH):
     return tone_bin, found
 
 
-def worst_harmonic(delays, rate, orders=HARMONICS, reach=REACH):
-    """(order, dBc) of the largest harmonic."""
-    _, found = harmonic_levels(delays, rate, orders, reach)
-    order = max(found, key=found.get)
-    return order, found[order]
+def worst_harmonic(levels):
+    """(order, dBc) of the largest harmonic in harmonic_levels' {harmonic: dBc}."""
+    order = max(levels, key=levels.get)
+    return order, levels[order]
 
 
 def tone_amplitude(delays, rate, reach=REACH):

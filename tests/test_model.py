@@ -33,7 +33,7 @@ def test_known_third_harmonic():
     bin_3 = 3 * COUNT // RATE
     _, found = model_spectrum.harmonic_levels(tone({bin_3: -45.0}), RATE)
     assert found[3] == pytest.approx(-45.0, abs=0.1)
-    assert model_spectrum.worst_harmonic(tone({bin_3: -45.0}), RATE) == (3, pytest.approx(-45.0, abs=0.1))
+    assert model_spectrum.worst_harmonic(model_spectrum.harmonic_levels(tone({bin_3: -45.0}), RATE)[1]) == (3, pytest.approx(-45.0, abs=0.1))
 
 
 def test_level_is_in_amplitude_decibels():
@@ -64,7 +64,7 @@ def test_spur_three_bins_off_is_not_the_harmonic():
 def test_worst_harmonic_in_both_orders(louder):
     quieter = 6 - louder
     lines = {louder * COUNT // RATE: -44.0, quieter * COUNT // RATE: -48.0}
-    order, level = model_spectrum.worst_harmonic(tone(lines), RATE)
+    order, level = model_spectrum.worst_harmonic(model_spectrum.harmonic_levels(tone(lines), RATE)[1])
     assert order == louder
     assert level == pytest.approx(-44.0, abs=0.1)
 
