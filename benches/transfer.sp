@@ -6,7 +6,7 @@ poise-jitter transfer: 16 fixed patterns on the whole circuit
 .model pj_mod_cosim d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/transfer.vvp"]
 
 * reset floor: a second ramp block held in reset with its own I_DC
-iiref_floor iref_floor 0 10u
+iiref_floor iref_floor 0 {iref}
 xmirror_floor vdda 0 iref_floor vbp_floor vbc_floor idc_floor pj_mirror
 vidc_floor    idc_floor floor 0
 xramp_floor   floor vdda 0 pj_ramp

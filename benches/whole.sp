@@ -6,12 +6,15 @@
 * defaults for runs by hand; the sign-off tool sets both
 .param vdd=1.2 vddd=1.2
 
+* nominal reference; the recorded range runs set it with --at iref=
+.param iref=10u
+
 * supplies
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 
 * reference current and threshold
-iiref iref 0 10u
+iiref iref 0 {iref}
 vvref vref_source 0 0.4
 rvref vref_source vref 1k
 cvref vref 0 2p
