@@ -13,7 +13,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN    := pj_ramp pj_steer pj_comp
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layouts test pytest check signoff run plots crossings powerup clean
+.PHONY: all netlists layouts test pytest check signoff run plots crossings powerup reference clean
 all: netlists layouts cosim rtl-images flow
 
 # ------------------------------------------------------------------------------
@@ -80,6 +80,10 @@ crossings: all
 # power-up from zero at the four corners, outside CI; results in doc/
 powerup: all
 	$(PYTHON) -m pjmeas.crossings --powerup doc/powerup.md
+
+# transfer bench with IREF at 9.5 and 10.5 uA at the four corners, outside CI; results in doc/
+reference: all
+	$(PYTHON) -m pjmeas.reference doc/reference.md
 
 # doc/transfer.png, doc/tone.png and doc/tone_spectrum.png are generated from the last sign-off run
 plots:
