@@ -33,14 +33,18 @@ def measure(record, vdd, vddd, vref):
     periods, pairs, settling = edges.bench_periods(record, vdd, vddd, vref, "sine", TONE_PERIODS)
     tone_periods = [period for *_, period in pairs]
     measured = [(index, period.delay) for index, _, _, period in pairs if period.delay is not None]
-    phases = [2 * np.pi * (index - words.SETTLING) / TONE_PERIODS for index, _ in measured]
-    amplitude, _ = tone([delay for _, delay in measured], phases)
     power = supply_power(record, tone_periods[0].start, tone_periods[-1].stop)
-    return [figure("missing_edges", edges.missing_edges(periods)),
-            *([] if settling is None else [figure("settling_step_ps", settling * 1e12)]),
-            figure("tone_pp_ps", 2 * amplitude * 1e12),
-            figure("analog_mw", power * 1e3),
-            figure("mean_ones", float(np.mean([period.ones for period in tone_periods])))]
+    lines = [figure("missing_edges", edges.missing_edges(periods)),
+             *([] if settling is None else [figure("settling_step_ps", settling * 1e12)])]
+
+    # A run that lost nearly every edge still prints its count of missing edges, and the tone
+    # row then has no value and fails.
+    if len(measured) >= 4:
+        phases = [2 * np.pi * (index - words.SETTLING) / TONE_PERIODS for index, _ in measured]
+        amplitude, _ = tone([delay for _, delay in measured], phases)
+        lines.append(figure("tone_pp_ps", 2 * amplitude * 1e12))
+    return lines + [figure("analog_mw", power * 1e3),
+                    figure("mean_ones", float(np.mean([period.ones for period in tone_periods])))]
 
 
 def main():

@@ -93,3 +93,11 @@ def test_mc_edge_without_a_ramp_is_missing():
     found = figures(mc.measure(record, 1.2, 1.2, 0.4))
     assert found["missing_edges"] == 1
     assert found["span_ps"] == pytest.approx(370, abs=0.5)
+
+
+def test_lost_edges_are_counted_without_a_tone():
+    count = len(words.words("sine")) + 2
+    record = synthetic.record([(1, 0, 1, 0, 0, 0, 0, 0)] * count, [None] * count)
+    found = figures(sine.measure(record, 1.2, 1.2, 0.4))
+    assert "tone_pp_ps" not in found
+    assert found["missing_edges"] == count - 1
