@@ -54,18 +54,36 @@ pytest:
 
 test: pytest rtl-test
 
-# the configurations run side by side, each into its own log
+# The configurations run side by side, each into its own log. The drawn blocks' own
+# configurations are short and take one core each. The whole circuit takes half again the
+# machine's cores: its faults run last, each with a third of them, and the four model reruns
+# of dump_switch_short then start together instead of in two rounds.
+CORES         := $(shell nproc)
+BLOCK_CORES   := 1
+CIRCUIT_CORES := $(shell echo $$(( $(CORES) * 3 / 2 )))
+cores_of       = $(if $(filter signoff/poise_jitter.toml,$(1)),$(CIRCUIT_CORES),$(BLOCK_CORES))
+
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@echo "== signoff starts at $$(date -u +%H:%M:%S)"
 	@mkdir -p build/logs; pids=""; \
-	for config in $(CONFIGS); do \
-		signoff run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
+	$(foreach config,$(CONFIGS),{ start=$$(date +%s); signoff run -j $(call cores_of,$(config)) $(config) \
+		>build/logs/$(basename $(notdir $(config))).log 2>&1; status=$$?; \
+		echo "$(config): $$(( $$(date +%s) - start )) s with -j $(call cores_of,$(config))" >build/logs/$(basename $(notdir $(config))).time; \
+		exit $$status; } & pids="$$pids $$!";) \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config: $$(cut -d: -f2- build/logs/$$(basename $$config .toml).time)"; \
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
 	exit $$status
 
-check: all test signoff
+# The tests run beside the flow, which uses two threads, so the sign-off starts two minutes sooner.
+check:
+	@echo "== build and tests start at $$(date -u +%H:%M:%S)"
+	$(MAKE) netlists layouts cosim rtl-images
+	$(MAKE) -j 3 flow pytest rtl-test
+	$(MAKE) signoff
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
 # whole circuit at typical
