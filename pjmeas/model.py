@@ -219,26 +219,38 @@ def decision(folder, vdd, vddd):
     return offset, vref, delays, report
 
 
+def stop_spice(started):
+    process, log = started
+    process.kill()
+    process.wait()
+    log.close()
+
+
 def start_runs(folder, vdd, vddd):
     """Start the whole circuit, then run the block decks beside it. Returns the whole circuit's deck and process.
 
-    The whole circuit runs beside one block run at a time, so at most two simulations run at once.
+    The decision and ramp runs go side by side after the short trip sweep, so that the block
+    figures are ready about when the whole circuit ends. At most three simulations run at once.
     """
     corner = {"vdd": vdd, "vddd": vddd}
     model_runs.link_image(folder)
-    decks = {name: model_runs.write_deck(name, folder, corner) for name in ("pj_model_whole", "pj_model_trip", "pj_model_decision")}
-    whole = model_runs.start_spice(decks["pj_model_whole"])
+    names = ("pj_model_whole", "pj_model_trip", "pj_model_decision", "pj_model_ramp")
+    decks = {name: model_runs.write_deck(name, folder, corner) for name in names}
+    running = [model_runs.start_spice(decks["pj_model_whole"])]
     try:
-        for name in ("pj_model_trip", "pj_model_decision"):
-            model_runs.finish_spice(decks[name], model_runs.start_spice(decks[name]))
-        ramp = model_runs.write_deck("pj_model_ramp", folder, corner)
-        model_runs.finish_spice(ramp, model_runs.start_spice(ramp))
+        model_runs.finish_spice(decks["pj_model_trip"], model_runs.start_spice(decks["pj_model_trip"]))
+        blocks = {}
+        for name in ("pj_model_decision", "pj_model_ramp"):
+            blocks[name] = model_runs.start_spice(decks[name])
+            running.append(blocks[name])
+        for name, started in blocks.items():
+            model_runs.finish_spice(decks[name], started)
+            running.remove(started)
     except BaseException:
-        whole[0].kill()
-        whole[0].wait()
-        whole[1].close()
+        for started in running:
+            stop_spice(started)
         raise
-    return decks["pj_model_whole"], whole
+    return decks["pj_model_whole"], running[0]
 
 
 def block_parameters(folder, vdd, vddd, skew):
@@ -328,9 +340,7 @@ def measure(folder, vdd, vddd, skew):
         parameters, report = block_parameters(folder, vdd, vddd, skew)
         pattern_out, tone_out = run_model(folder, parameters, skew)
     except BaseException:
-        whole[0].kill()
-        whole[0].wait()
-        whole[1].close()
+        stop_spice(whole)
         raise
     model_runs.finish_spice(whole_deck, whole)
     return compare(folder, parameters, report, pattern_out, tone_out, vdd, vddd)
