@@ -213,20 +213,20 @@ set yE [expr {$yA + 4.59 + 3.0 + 10.59}]
 
 # the pair's well is on tail, so the tail source keeps NW.b1 away
 device pair  pmos 8 0.25 18 0     $yA
-device tail  pmos 8 0.5  16 15.36 $yA
-device decap pmos 8 8    1  31.36 $yA
+device tail  pmos 8 0.5  24 15.36 $yA
+device decap pmos 8 8    1  38.40 $yA
 device decap2 pmos 20 8  5  0     $yE
 
-device loads nmos 5.25 0.35 22 0 $yB
+device loads nmos 5.25 0.35 18 0 $yB
 
 device pmir pmos 2 0.5  10 0     $yC
 device bsrc pmos 2 1    1  10.72 $yC
 device invp pmos 2 0.13 1  14.02 $yC
 
 device nbias nmos 1   2    5 0     $yD
-# M9 is too narrow for the generator's gate vias (M2.b), so it is drawn with
-# Metal1 gate contacts and without its own ring, inside reach of MB3's ring.
-device invn  nmos 0.5 0.13 1 14.3 $yD guard 0 viagate 0
+# M9 as two single-finger devices: the gate pads of 0.13 um fingers side by side break M1.b
+device invn  nmos 2   0.13 1 14.3 $yD
+device invn2 nmos 2   0.13 1 [expr {[get invn right] + 1.0}] $yD
 
 # ------------------------------------------------------------------------------
 # Input pair: ABBAABBA drains between shared tail stripes, dummies at the ends
@@ -255,10 +255,10 @@ tie pair {0 18}
 # ------------------------------------------------------------------------------
 # Tail source and its decoupling, both on VDDA
 # ------------------------------------------------------------------------------
-stripes tail [concat [repeat 8 {VDDA tail}] VDDA] {tail 2.0 VDDA -1.0} 0.5
-gates tail top [repeat 16 tbias]
+stripes tail [concat [repeat 12 {VDDA tail}] VDDA] {tail 2.0 VDDA -1.0} 0.5
+gates tail top [repeat 24 tbias]
 bridge tail 0
-bridge tail 16
+bridge tail 24
 stripes decap {VDDA VDDA} {VDDA -1.0} 0.5
 gates decap top tbias
 bridge decap 0
@@ -271,14 +271,14 @@ bridge decap2 0
 bridge decap2 5
 
 # ------------------------------------------------------------------------------
-# Loads: M6 M5 M3 M4 M6 M5 M4 M3 M5 M6 between VSSA stripes
+# Loads: M6 M5 M3 M4 M4 M3 M5 M6 between VSSA stripes
 # ------------------------------------------------------------------------------
 array set drain {M3 mirror M4 sense M5 amp M6 pgate}
 array set gate  {M3 mirror M4 sense M5 sense M6 mirror}
 set nets {VSSA VSSA}
 set top {-}
 set bottom {-}
-foreach m {M6 M5 M3 M4 M6 M5 M4 M3 M5 M6} {
+foreach m {M6 M5 M3 M4 M4 M3 M5 M6} {
     lappend nets $drain($m) VSSA
     if {$gate($m) eq "mirror"} {
         lappend top mirror mirror
@@ -291,9 +291,10 @@ foreach m {M6 M5 M3 M4 M6 M5 M4 M3 M5 M6} {
 stripes loads [lappend nets VSSA] {mirror 1.0 pgate 0.5 VSSA 0.0 amp -0.5 sense -1.0} 0.28
 gates loads top [lappend top -]
 gates loads bottom [lappend bottom -]
+wire3 amp [sx loads 18] 16.5 [expr {$yB - 0.5}] 0.28
 jumper loads 0 0 bottom
-jumper loads 22 21 bottom
-tie loads {0 22}
+jumper loads 18 17 bottom
+tie loads {0 18}
 
 # ------------------------------------------------------------------------------
 # PMOS row: dummy, M7, M8, MB4, dummy; bias source MB1; inverter M10
@@ -330,22 +331,15 @@ jumper nbias 0 0 top
 bridge nbias 5
 wire3 VSSA [sx nbias 5] [sx invn 0] [expr {$yD - 0.205}] 0.2
 
-# stripes lengthened to the Metal2 minimum area, gate lifted clear of them
-foreach k {0 1} {
-    set x [sx invn $k]
-    rect metal2 [expr {$x - 0.1}] [expr {$yD - 0.37}] [expr {$x + 0.1}] [expr {$yD + 0.37}]
+foreach name {invn invn2} {
+    stripes $name {VSSA OUT} {OUT 0.205 VSSA -0.205} 0.2
+    gates $name top amp
+    bridge $name 0
 }
-dict set dev(invn) m2 0.37
-stripes invn {VSSA OUT} {OUT 0.205 VSSA -0.205} 0.2
-set x [fx invn 0]
-rect metal1 [expr {$x - 0.13}] [expr {$yD + 0.4}] [expr {$x + 0.13}] [expr {$yD + 1.05}]
-rect metal1 [expr {$x - 0.13}] [expr {$yD - 0.9}] [expr {$x + 0.13}] [expr {$yD - 0.4}]
-via via1 $x [expr {$yD + 0.9}]
-rect metal2 [expr {$x - 0.1}] [expr {$yD + 0.75}] [expr {$x + 0.1}] [expr {$yD + 1.5}]
-via via2 $x [expr {$yD + 1.3}]
+strap invn invn2
 
 # ------------------------------------------------------------------------------
-# Source resistor RB1 and decision capacitor C8
+# Source resistor RB1
 # ------------------------------------------------------------------------------
 # 16 segments with 15 bends. Magic extracts each segment 0.63 um shorter than
 # the generator's l, so 12.1 um is drawn for the schematic's 11.468 um, which
@@ -372,32 +366,22 @@ foreach x [list $rbLeft $rbRight] {
 wire3 bias_source 12.4 [expr {$rbLeft + 0.2}] $rbY
 wire3 VDDA [expr {$rbRight - 0.25}] [expr {$rbRight + 0.25}] [expr {$rbY + 0.3}] 0.9
 
-# top plate on amp through TopMetal1, TopVia1 and a Metal5 island
-box 19.6um 1.8um 19.6um 1.8um
-magic::gencell sg13g2::cap_cmim c8 w 6 l 6 doports 0
-set capY 4.9
-rect metal6 15.38 [expr {$capY - 0.82}] 21.0 [expr {$capY + 0.82}]
-via via5 16.2 $capY 0.62
-rect metal5 15.89 [expr {$capY - 0.9}] 16.51 [expr {$capY + 0.31}]
-via via4 16.2 [expr {$capY - 0.7}]
-via via4 23.5 2.3
-
 # ------------------------------------------------------------------------------
 # Joins, rails and risers
 # ------------------------------------------------------------------------------
 wire3 tail  12.0 15.8 [expr {$yA + 2.0}] 0.5
-wire3 VDDA  30.0 42.5 [expr {$yA - 1.0}] 0.5
-wire3 tbias 29.6 36.2 [pady pair top]
+wire3 VDDA  37.0 49.5 [expr {$yA - 1.0}] 0.5
+wire3 tbias 36.6 43.2 [pady pair top]
 wire3 INP   -1.5 [fx pair 1] [pady pair top]
 wire3 INN   -1.5 [fx pair 3] [pady pair bottom]
-wire3 VSSA  -1.5 24.0 -0.35 0.5
+wire3 VSSA  -1.5 14.0 -0.35 0.5
 
 wire3 nbias [fx nbias 4] 12.0 [pady nbias top]
 wire3 VBP   [fx bsrc 0]  12.9 [pady bsrc top]
 wire3 amp   [fx invp 0]  16.5 [pady invp top]
-wire3 amp   [expr {[fx invn 0] - 0.25}] 16.5 [expr {$yD + 1.3}]
+wire3 amp   [fx invn 0] [fx invn2 0] [pady invn top]
 wire3 OUT   [sx invp 1]  17.2 [expr {$yC - 0.24}] 0.27
-wire3 OUT   [sx invn 1]  17.2 [expr {$yD + 0.205}] 0.2
+wire3 OUT   [sx invn 1]  [sx invn2 1] [expr {$yD + 0.205}] 0.2
 
 # A riser lands on every piece of its net within its span, so spans are wide.
 set top [expr {$yA + 5.2}]
@@ -414,13 +398,12 @@ riser amp         16.2  [expr {$yD - 1}] [expr {$yB + 2}]
 riser OUT         16.9  -0.8 [expr {$yC + 1}] 1
 riser VDDA        17.5  [expr {$yC - 1}] [expr {$yE}]
 riser tbias       18.4  [expr {$yC - 1}] [expr {$yE - 5}]
-riser VSSA        23.5  -0.6 2.45 1
 riser VDDA    $rbRight   0.9 [expr {$yA + 1}]
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-pin VDDA metal3 42.0 [expr {$yA - 1.25}] 42.5 [expr {$yA - 0.75}]
+pin VDDA metal3 49.0 [expr {$yA - 1.25}] 49.5 [expr {$yA - 0.75}]
 pin VSSA metal3 -1.5 -0.6 -1.0 -0.1
 pin VBP  metal4 12.45 [expr {$top - 0.5}] 12.75 $top
 pin INP  metal3 -1.5 [expr {[pady pair top] - 0.15}] -1.0 [expr {[pady pair top] + 0.15}]

@@ -60,12 +60,12 @@ C {lab_pin.sym} 1660 260 0 0 {name=l97 lab=tbias}
 C {lab_pin.sym} 1700 290 0 1 {name=l98 lab=VDDA}
 C {lab_pin.sym} 1700 260 0 1 {name=l99 lab=VDDA}
 T {864 um2 with MD1: the reset's kick on tbias stays small, and tbias noise is filtered} 1750 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 260 0 0 {name=MT l=0.5u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 260 0 0 {name=MT l=0.5u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 230 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 400 260 0 0 {name=l22 lab=tbias}
 C {lab_pin.sym} 440 290 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 440 260 0 1 {name=l24 lab=VDDA}
-T {16x MB4, 64 uA, wide for a low saturation voltage} 490 300 0 0 0.2 0.2 {}
+T {24x MB4, 96 uA: more gm per unit of copy noise, wide for a low saturation voltage} 490 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 260 0 0 {name=M1 l=0.25u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 230 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 820 260 0 0 {name=l26 lab=INP}
@@ -83,25 +83,25 @@ C {lab_pin.sym} 20 490 0 1 {name=l33 lab=mirror}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 20 550 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 20 520 0 1 {name=l36 lab=VSSA}
-T {wide and short: low Vgs keeps M1 saturated with RAMP reset to 0 V, small gate load} 70 560 0 0 0.2 0.2 {}
+T {wide and short: low Vgs holds M1 near saturation with RAMP reset to 0 V, small gate load} 70 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=M4 l=0.35u w=21u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 490 0 1 {name=l37 lab=sense}
 C {lab_pin.sym} 400 520 0 0 {name=l38 lab=sense}
 C {lab_pin.sym} 440 550 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 440 520 0 1 {name=l40 lab=VSSA}
 T {wide diode, matches M3} 490 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=M5 l=0.35u w=31.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=M5 l=0.35u w=21u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 490 0 1 {name=l41 lab=amp}
 C {lab_pin.sym} 820 520 0 0 {name=l42 lab=sense}
 C {lab_pin.sym} 860 550 0 1 {name=l43 lab=VSSA}
 C {lab_pin.sym} 860 520 0 1 {name=l44 lab=VSSA}
-T {1.5x M4, pulls amp down} 910 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=M6 l=0.35u w=31.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:1 with M4, pulls amp down} 910 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=M6 l=0.35u w=21u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 490 0 1 {name=l45 lab=pgate}
 C {lab_pin.sym} 1240 520 0 0 {name=l46 lab=mirror}
 C {lab_pin.sym} 1280 550 0 1 {name=l47 lab=VSSA}
 C {lab_pin.sym} 1280 520 0 1 {name=l48 lab=VSSA}
-T {1.5x M3} 1330 560 0 0 0.2 0.2 {}
+T {1:1 with M3} 1330 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M7 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l49 lab=VDDA}
 C {lab_pin.sym} -20 780 0 0 {name=l50 lab=pgate}
@@ -114,33 +114,29 @@ C {lab_pin.sym} 400 780 0 0 {name=l54 lab=pgate}
 C {lab_pin.sym} 440 810 0 1 {name=l55 lab=amp}
 C {lab_pin.sym} 440 780 0 1 {name=l56 lab=VDDA}
 T {1:1 with M7, pulls amp up} 490 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=M9 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 750 0 1 {name=l57 lab=OUT}
 C {lab_pin.sym} 820 780 0 0 {name=l58 lab=amp}
 C {lab_pin.sym} 860 810 0 1 {name=l59 lab=VSSA}
 C {lab_pin.sym} 860 780 0 1 {name=l60 lab=VSSA}
-T {inverter, weak NMOS} 910 820 0 0 0.2 0.2 {}
+T {strong NMOS: trip near 0.5 V, falling with temperature} 910 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 780 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 750 0 1 {name=l61 lab=VDDA}
 C {lab_pin.sym} 1240 780 0 0 {name=l62 lab=amp}
 C {lab_pin.sym} 1280 810 0 1 {name=l63 lab=OUT}
 C {lab_pin.sym} 1280 780 0 1 {name=l64 lab=VDDA}
-T {strong PMOS raises the trip level} 1330 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=C8 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 1270 0 1 {name=l94 lab=amp}
-C {lab_pin.sym} 840 1330 0 1 {name=l95 lab=VSSA}
-T {about 58 fF, longer decision for the window noise; 78 fF with the first loads left RAMP unsettled at ss_cold} 910 1340 0 0 0.2 0.2 {}
+T {half of M9} 1330 820 0 0 0.2 0.2 {}
 T {Both halves of the pair see diode loads, so no node ahead of amp can saturate. After RAMP is reset the whole tail} -200 1600 0 0 0.25 0.25 {}
 T {current reaches amp through M6 to M8 at once, and OUT falls 0.5 to 0.9 ns after RST rises.} -200 1660 0 0 0.25 0.25 {}
 T {Keep M3 and M4 wide. A higher diode voltage puts M1 in triode while RAMP is low, and the extra input charge} -200 1720 0 0 0.25 0.25 {}
 T {delays the crossing (0.16 ns at ss_hot with 4 um diodes). The pair area is held at 16 um2 for the same reason,} -200 1780 0 0 0.25 0.25 {}
 T {and its short L buys transconductance at that area.} -200 1840 0 0 0.25 0.25 {}
-T {The trip is balanced, with no built-in offset. The noise bench probes amp, the only node that carries the whole} -200 1900 0 0 0.25 0.25 {}
-T {differential signal, since mirror and sense also carry the tail noise as common mode.} -200 1960 0 0 0.25 0.25 {}
+T {No offset is built in, but the copies sit at other drain voltages than their diodes, so the comparator trips early,} -200 1900 0 0 0.25 0.25 {}
+T {more at hot than at cold. The noise bench probes amp, the only node that carries the whole differential signal.} -200 1960 0 0 0.25 0.25 {}
 T {The noise bench reports the larger of two jitter estimates: the static one, and the noise current into amp integrated} -200 2020 0 0 0.25 0.25 {}
-T {as charge from the static trip to the inverter's trip, over the node's capacitance times the slew. A longer decision} -200 2080 0 0 0.25 0.25 {}
-T {lowers that term, but at ss_cold the comparator then recovers too late for the reset. Rerun the noise bench and the} -200 2140 0 0 0.25 0.25 {}
-T {transfer bench at ss_cold after any change to C8, the tail or the mirror ratio.} -200 2200 0 0 0.25 0.25 {}
+T {as charge from the static trip to the inverter's trip, over the node's capacitance times the slew. The jitter is worst} -200 2080 0 0 0.25 0.25 {}
+T {at ss_hot and the delay at ss_cold, so amp has no capacitor of its own and M9 outweighs M10: that trip falls with} -200 2140 0 0 0.25 0.25 {}
+T {temperature, so the hot decision stays long while the cold one gains. Rerun noise and transfer (IREF 9.5 uA) after any change.} -200 2200 0 0 0.25 0.25 {}
 T {With 3 um load fingers M1 was in triode after each reset, and the tail, still recovering at release, coupled a charge} -200 2280 0 0 0.25 0.25 {}
 T {onto RAMP that followed the previous edge (5 ps of memory at ss_hot). The short, wide loads and the large MD1 and MD2} -200 2340 0 0 0.25 0.25 {}
 T {keep M1 saturated and the tail bias still, so check memory in the transfer bench at every corner after changing them.} -200 2400 0 0 0.25 0.25 {}
