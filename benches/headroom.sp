@@ -1,6 +1,6 @@
-poise-jitter headroom: comparator saturation and reset switch resistance
+poise-jitter headroom: IREF pin, comparator saturation and reset switch resistance
 * ------------------------------------------------------------------------------
-* headroom.sp: operating-point checks of pj_comp and pj_ramp
+* headroom.sp: operating-point checks of pj_mirror, pj_comp and pj_ramp
 * ------------------------------------------------------------------------------
 .param vdd=1.2
 vvdda vdda 0 {vdd}
@@ -34,6 +34,7 @@ op
 let tail_margin_mv = 1000 * (@n.xtail_finger.nsg13_lv_pmos[vds] - @n.xtail_finger.nsg13_lv_pmos[vdss])
 let pair_margin_mv = 1000 * (@n.xpair_finger.nsg13_lv_pmos[vds] - @n.xpair_finger.nsg13_lv_pmos[vdss])
 let reset_ohm = v(ramp) / i(vmeasure)
-print tail_margin_mv pair_margin_mv reset_ohm
+let iref_pin_mv = 1000 * v(iref_comp)
+print iref_pin_mv tail_margin_mv pair_margin_mv reset_ohm
 .endc
 .end

@@ -64,35 +64,22 @@ N 180 -200 210 -200 {lab=VDDA}
 C {lab_pin.sym} 210 -200 0 1 {name=l10 sig_type=std_logic lab=VDDA}
 T {cascode: 10 units of 2u/1u,
 biased as M4} 20 -130 0 0 0.2 0.2 {}
-T {cascode bias chain} 100 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 180 100 0 0 {name=R1
-w=0.5e-6
-l=31e-6
+T {pin} 100 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 180 100 0 0 {name=R9
+w=1e-6
+l=7.7e-6
 model=rppd
 body=VSSA
 spiceprefix=X
 b=0
 m=1}
 N 180 70 180 50 {lab=VBP}
-C {lab_pin.sym} 180 50 0 1 {name=l11 sig_type=std_logic lab=VBP}
-N 180 130 180 150 {lab=chain_tap}
-C {lab_pin.sym} 180 150 0 1 {name=l12 sig_type=std_logic lab=chain_tap}
-T {16 kohm: VBC sits 0.16 V
-below VBP for the steered cascode} 20 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 180 280 0 0 {name=R2
-w=0.5e-6
-l=19e-6
-model=rppd
-body=VSSA
-spiceprefix=X
-b=0
-m=1}
-N 180 250 180 230 {lab=chain_tap}
-C {lab_pin.sym} 180 230 0 1 {name=l13 sig_type=std_logic lab=chain_tap}
-N 180 310 180 330 {lab=IREF}
-C {lab_pin.sym} 180 330 0 1 {name=l14 sig_type=std_logic lab=IREF}
-T {10 kohm: another 0.10 V gives
-M1 and M3 margin in saturation} 20 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 50 0 1 {name=l101 sig_type=std_logic lab=VBP}
+N 180 130 180 150 {lab=IREF}
+C {lab_pin.sym} 180 150 0 1 {name=l102 sig_type=std_logic lab=IREF}
+T {2.0 kohm: joins the pin to VBP,
+20 mV at 10 uA; the kit has no
+zero-ohm device} 20 170 0 0 0.2 0.2 {}
 T {I_DC leg} 560 -660 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 640 -540 0 0 {name=R6
 w=2e-6
@@ -152,8 +139,8 @@ body=VSSA
 spiceprefix=X
 b=0
 m=1}
-N 1080 -570 1080 -590 {lab=IREF}
-C {lab_pin.sym} 1080 -590 0 1 {name=l25 sig_type=std_logic lab=IREF}
+N 1080 -570 1080 -590 {lab=chain_bottom}
+C {lab_pin.sym} 1080 -590 0 1 {name=l25 sig_type=std_logic lab=chain_bottom}
 N 1080 -510 1080 -490 {lab=cascode_bias}
 C {lab_pin.sym} 1080 -490 0 1 {name=l26 sig_type=std_logic lab=cascode_bias}
 C {sg13g2_pr/rppd.sym} 1340 -540 0 0 {name=R4
@@ -169,7 +156,7 @@ C {lab_pin.sym} 1340 -590 0 1 {name=l27 sig_type=std_logic lab=chain_tap}
 N 1340 -510 1340 -490 {lab=VBC}
 C {lab_pin.sym} 1340 -490 0 1 {name=l28 sig_type=std_logic lab=VBC}
 T {10 kohm each: with C2, C3 keep
-the IREF pin off the cascode gates} 940 -470 0 0 0.2 0.2 {}
+the chain's noise off the cascode gates} 940 -470 0 0 0.2 0.2 {}
 T {decoupling} 1000 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 -240 0 0 {name=C1
 model=cap_cmim
@@ -275,3 +262,162 @@ N 1800 570 1800 550 {lab=out_source}
 C {lab_pin.sym} 1800 550 0 1 {name=l57 sig_type=std_logic lab=out_source}
 N 1800 630 1800 650 {lab=VSSA}
 C {lab_pin.sym} 1800 650 0 1 {name=l58 sig_type=std_logic lab=VSSA}
+T {cascode bias} 100 1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 180 1140 0 0 {name=R7
+w=1e-6
+l=78.2e-6
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1}
+N 180 1110 180 1090 {lab=VDDA}
+C {lab_pin.sym} 180 1090 0 1 {name=l103 sig_type=std_logic lab=VDDA}
+N 180 1170 180 1190 {lab=copy_source}
+C {lab_pin.sym} 180 1190 0 1 {name=l104 sig_type=std_logic lab=copy_source}
+T {20.4 kohm: degenerated as the
+reference, 5 uA} 20 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1320 0 0 {name=M6
+l=1u
+w=10u
+ng=5
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 180 1290 180 1270 {lab=copy_source}
+C {lab_pin.sym} 180 1270 0 1 {name=l105 sig_type=std_logic lab=copy_source}
+N 180 1350 180 1370 {lab=copy_drain}
+C {lab_pin.sym} 180 1370 0 1 {name=l106 sig_type=std_logic lab=copy_drain}
+N 140 1320 110 1320 {lab=VBP}
+C {lab_pin.sym} 110 1320 0 0 {name=l107 sig_type=std_logic lab=VBP}
+N 180 1320 210 1320 {lab=VDDA}
+C {lab_pin.sym} 210 1320 0 1 {name=l108 sig_type=std_logic lab=VDDA}
+T {copy: 5 units of 2u/1u} 20 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1500 0 0 {name=M8
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 180 1470 180 1450 {lab=copy_drain}
+C {lab_pin.sym} 180 1450 0 1 {name=l109 sig_type=std_logic lab=copy_drain}
+N 180 1530 180 1550 {lab=VSSA}
+C {lab_pin.sym} 180 1550 0 1 {name=l110 sig_type=std_logic lab=VSSA}
+N 140 1500 110 1500 {lab=copy_drain}
+C {lab_pin.sym} 110 1500 0 0 {name=l111 sig_type=std_logic lab=copy_drain}
+N 180 1500 210 1500 {lab=VSSA}
+C {lab_pin.sym} 210 1500 0 1 {name=l112 sig_type=std_logic lab=VSSA}
+T {NMOS diode, 4u/4u: Vdsat near
+0.15 V leaves M10 saturated
+at 0.19 V (ss_cold); longer
+than wide to hold the copy
+within 8% over the corners} 20 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1140 0 0 {name=R8
+w=1e-6
+l=78.2e-6
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1}
+N 640 1110 640 1090 {lab=VDDA}
+C {lab_pin.sym} 640 1090 0 1 {name=l113 sig_type=std_logic lab=VDDA}
+N 640 1170 640 1190 {lab=replica_source}
+C {lab_pin.sym} 640 1190 0 1 {name=l114 sig_type=std_logic lab=replica_source}
+T {20.4 kohm, as R7} 480 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1320 0 0 {name=M9
+l=1u
+w=10u
+ng=5
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 640 1290 640 1270 {lab=replica_source}
+C {lab_pin.sym} 640 1270 0 1 {name=l115 sig_type=std_logic lab=replica_source}
+N 640 1350 640 1370 {lab=replica}
+C {lab_pin.sym} 640 1370 0 1 {name=l116 sig_type=std_logic lab=replica}
+N 600 1320 570 1320 {lab=replica}
+C {lab_pin.sym} 570 1320 0 0 {name=l117 sig_type=std_logic lab=replica}
+N 640 1320 670 1320 {lab=VDDA}
+C {lab_pin.sym} 670 1320 0 1 {name=l118 sig_type=std_logic lab=VDDA}
+T {replica diode: 5 units of 2u/1u
+at the reference's density, so
+it sits at VBP and follows the
+supply and the corner} 480 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1520 0 0 {name=R1
+w=0.5e-6
+l=63e-6
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1}
+N 640 1490 640 1470 {lab=replica}
+C {lab_pin.sym} 640 1470 0 1 {name=l119 sig_type=std_logic lab=replica}
+N 640 1550 640 1570 {lab=chain_tap}
+C {lab_pin.sym} 640 1570 0 1 {name=l120 sig_type=std_logic lab=chain_tap}
+T {32 kohm: VBC 0.16 V below VBP
+for the steered cascode} 480 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1720 0 0 {name=R2
+w=0.5e-6
+l=39e-6
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1}
+N 640 1690 640 1670 {lab=chain_tap}
+C {lab_pin.sym} 640 1670 0 1 {name=l121 sig_type=std_logic lab=chain_tap}
+N 640 1750 640 1770 {lab=chain_bottom}
+C {lab_pin.sym} 640 1770 0 1 {name=l122 sig_type=std_logic lab=chain_bottom}
+T {20 kohm: cascode_bias another
+0.10 V down, so M1 and M3 keep
+margin in saturation} 480 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1900 0 0 {name=M10
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 640 1870 640 1850 {lab=chain_bottom}
+C {lab_pin.sym} 640 1850 0 1 {name=l123 sig_type=std_logic lab=chain_bottom}
+N 640 1930 640 1950 {lab=VSSA}
+C {lab_pin.sym} 640 1950 0 1 {name=l124 sig_type=std_logic lab=VSSA}
+N 600 1900 570 1900 {lab=copy_drain}
+C {lab_pin.sym} 570 1900 0 0 {name=l125 sig_type=std_logic lab=copy_drain}
+N 640 1900 670 1900 {lab=VSSA}
+C {lab_pin.sym} 670 1900 0 1 {name=l126 sig_type=std_logic lab=VSSA}
+T {sink: copy of M8, 5 uA; VBP
+carries none of this noise} 480 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
+N 1000 1170 1000 1150 {lab=copy_source}
+C {lab_pin.sym} 1000 1150 0 1 {name=l127 sig_type=std_logic lab=copy_source}
+N 1000 1230 1000 1250 {lab=VSSA}
+C {lab_pin.sym} 1000 1250 0 1 {name=l128 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1180 1200 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
+N 1180 1170 1180 1150 {lab=copy_drain}
+C {lab_pin.sym} 1180 1150 0 1 {name=l129 sig_type=std_logic lab=copy_drain}
+N 1180 1230 1180 1250 {lab=VSSA}
+C {lab_pin.sym} 1180 1250 0 1 {name=l130 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1360 1200 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
+N 1360 1170 1360 1150 {lab=replica_source}
+C {lab_pin.sym} 1360 1150 0 1 {name=l131 sig_type=std_logic lab=replica_source}
+N 1360 1230 1360 1250 {lab=VSSA}
+C {lab_pin.sym} 1360 1250 0 1 {name=l132 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1540 1200 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
+N 1540 1170 1540 1150 {lab=replica}
+C {lab_pin.sym} 1540 1150 0 1 {name=l133 sig_type=std_logic lab=replica}
+N 1540 1230 1540 1250 {lab=VSSA}
+C {lab_pin.sym} 1540 1250 0 1 {name=l134 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1720 1200 0 0 {name=C18 model=cparasitic C=1f spiceprefix=X}
+N 1720 1170 1720 1150 {lab=chain_bottom}
+C {lab_pin.sym} 1720 1150 0 1 {name=l135 sig_type=std_logic lab=chain_bottom}
+N 1720 1230 1720 1250 {lab=VSSA}
+C {lab_pin.sym} 1720 1250 0 1 {name=l136 sig_type=std_logic lab=VSSA}
+T {estimated routing of the bias legs, 1 fF} 1000 1300 0 0 0.2 0.2 {}
