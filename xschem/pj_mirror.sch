@@ -160,8 +160,8 @@ the chain's noise off the cascode gates} 940 -470 0 0 0.2 0.2 {}
 T {decoupling} 1000 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 -240 0 0 {name=C1
 model=cap_cmim
-w=14.0e-6
-l=14.0e-6
+w=24.2e-6
+l=24.2e-6
 m=1
 spiceprefix=X}
 N 1080 -270 1080 -290 {lab=VBP}
@@ -188,8 +188,10 @@ N 1600 -270 1600 -290 {lab=cascode_bias}
 C {lab_pin.sym} 1600 -290 0 1 {name=l33 sig_type=std_logic lab=cascode_bias}
 N 1600 -210 1600 -190 {lab=VDDA}
 C {lab_pin.sym} 1600 -190 0 1 {name=l34 sig_type=std_logic lab=VDDA}
-T {0.3 pF each: kickback from the
-switches and comparator tail} 940 -170 0 0 0.2 0.2 {}
+T {C2, C3 0.3 pF each: kickback from
+the switches and comparator tail.
+C1 0.9 pF: with M5, 5.4 pF on VBP
+set its noise band and settling.} 940 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -40 0 0 {name=M5
 l=2u
 w=200u
@@ -295,8 +297,8 @@ N 180 1320 210 1320 {lab=VDDA}
 C {lab_pin.sym} 210 1320 0 1 {name=l108 sig_type=std_logic lab=VDDA}
 T {copy: 5 units of 2u/1u} 20 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1500 0 0 {name=M8
-l=4u
-w=4u
+l=8u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -310,11 +312,11 @@ N 140 1500 110 1500 {lab=copy_drain}
 C {lab_pin.sym} 110 1500 0 0 {name=l111 sig_type=std_logic lab=copy_drain}
 N 180 1500 210 1500 {lab=VSSA}
 C {lab_pin.sym} 210 1500 0 1 {name=l112 sig_type=std_logic lab=VSSA}
-T {NMOS diode, 4u/4u: Vdsat near
-0.15 V leaves M10 saturated
-at 0.19 V (ss_cold); longer
-than wide to hold the copy
-within 8% over the corners} 20 1570 0 0 0.2 0.2 {}
+T {NMOS diode, 8u/8u: Vdsat of
+0.15 to 0.25 V leaves M10
+saturated at every corner, and
+64 um2 keeps its flicker noise
+off the cascode gates} 20 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 1140 0 0 {name=R8
 w=1e-6
 l=78.2e-6
@@ -350,7 +352,7 @@ it sits at VBP and follows the
 supply and the corner} 480 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 1520 0 0 {name=R1
 w=0.5e-6
-l=63e-6
+l=59e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -360,11 +362,11 @@ N 640 1490 640 1470 {lab=replica}
 C {lab_pin.sym} 640 1470 0 1 {name=l119 sig_type=std_logic lab=replica}
 N 640 1550 640 1570 {lab=chain_tap}
 C {lab_pin.sym} 640 1570 0 1 {name=l120 sig_type=std_logic lab=chain_tap}
-T {32 kohm: VBC 0.16 V below VBP
+T {30 kohm: VBC 0.15 V below VBP
 for the steered cascode} 480 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 1720 0 0 {name=R2
 w=0.5e-6
-l=39e-6
+l=36e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -374,12 +376,12 @@ N 640 1690 640 1670 {lab=chain_tap}
 C {lab_pin.sym} 640 1670 0 1 {name=l121 sig_type=std_logic lab=chain_tap}
 N 640 1750 640 1770 {lab=chain_bottom}
 C {lab_pin.sym} 640 1770 0 1 {name=l122 sig_type=std_logic lab=chain_bottom}
-T {20 kohm: cascode_bias another
-0.10 V down, so M1 and M3 keep
+T {18.5 kohm: cascode_bias another
+0.09 V down, so M1 and M3 keep
 margin in saturation} 480 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1900 0 0 {name=M10
-l=4u
-w=4u
+l=8u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
