@@ -77,7 +77,7 @@ run: all
 crossings: all
 	$(PYTHON) -m pjmeas.crossings doc/crossings.md
 
-# power-up from zero at the four corners, outside CI; results in doc/
+# two-microsecond power-up record at the four corners, outside CI; results in doc/
 powerup: all
 	$(PYTHON) -m pjmeas.crossings --powerup doc/powerup.md
 

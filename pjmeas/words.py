@@ -35,7 +35,9 @@ MEMORY_PREDECESSORS = (0b0000, 0b1111)
 
 MC_PATTERNS = (0b0000, 0b1111)
 
-POWERUP_PERIODS = 90
+# the sign-off bench after RST_N's release, and the longer record kept outside CI
+POWERUP_PERIODS = 40
+POWERUP_RECORD_PERIODS = 90
 
 TONE_PERIODS = 64
 TONE_AMPLITUDE = 0.8
@@ -61,7 +63,8 @@ def doubled(patterns):
 
 
 def words(bench):
-    """List of (mode, word) per period for the bench: transfer, sine, mc, powerup or model. Settling comes first."""
+    """List of (mode, word) per period for the bench: transfer, sine, mc, powerup, powerup_record or model.
+    Settling comes first."""
     settling = [(PATTERN, SETTLING_PATTERN)] * SETTLING
     if bench == "transfer":
         body = doubled(TRANSFER_PATTERNS)
@@ -82,12 +85,14 @@ def words(bench):
         trailing = [(PATTERN, 0b0000)]
     elif bench == "powerup":
         return [(PATTERN, SETTLING_PATTERN)] * (POWERUP_PERIODS + 1)
+    elif bench == "powerup_record":
+        return [(PATTERN, SETTLING_PATTERN)] * (POWERUP_RECORD_PERIODS + 1)
     else:
         raise ValueError(f"no word sequence for bench {bench!r}")
     return settling + body + trailing
 
 
-BENCHES = ("transfer", "sine", "mc", "powerup", "model")
+BENCHES = ("transfer", "sine", "mc", "powerup", "powerup_record", "model")
 
 
 # ------------------------------------------------------------------------------
