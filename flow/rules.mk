@@ -10,11 +10,12 @@ FLOW_INPUTS := rtl/pj_mod.sv $(wildcard flow/*.mk flow/*.tcl flow/*.sdc flow/*.s
 flow: build/flow/steer_skew.txt
 
 # ORFS and the corner sessions print a great deal, including lines that read as figures, so
-# everything goes to build/flow/flow.log and only its tail is shown on failure.
+# everything goes to build/flow/flow.log and only its tail is shown on failure. The stock
+# flow must not inherit this make's job server, since its own rules are not safe in parallel.
 build/flow/done: $(FLOW_INPUTS)
 	@mkdir -p build/flow
 	@rm -f $@
-	@sh flow/run.sh >build/flow/flow.log 2>&1 || { tail -40 build/flow/flow.log; exit 1; }
+	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL sh flow/run.sh >build/flow/flow.log 2>&1 || { tail -40 build/flow/flow.log; exit 1; }
 	@touch $@
 
 build/flow/steer_skew.txt: build/flow/done pjmeas/flow.py

@@ -43,11 +43,19 @@ The failures are listed in the table below, oldest first.
 | 32 | A Magic script with a Tcl error left the old GDS in place and make went on | Magic exits 0 after a Tcl error | The Makefile removes the GDS before Magic runs, so its check for a written file fails |
 | 33 | The comparator's extracted delay was about 0.5 ns longer than its schematic's | The pair's drain stripes couple to the tail stripes and Metal3 buses cross the rows: 23.5 fF on amp against a 3 fF estimate, 34 fF on mirror and 33 fF on sense | Accepted. comp_delay (2.0 ns at ss_cold, extracted) and the transfer rows hold, and the whole-circuit benches simulate the extraction |
 | 34 | The memory row read 5.2 ps at ss_hot with the drawn blocks extracted, against 2 ps | RAMP's reset takes the pair's input from about 0.4 V to 0 V. With 3 µm load fingers the diode sat at 0.43 V, so M1 (source at 0.49 V) was in triode and the tail followed the mirror node, whose recovery also carried the tail bias's kick from the reset. The tail was still moving 2.2 mV at release and coupled about 0.34 fC more onto RAMP after the earlier edge of 1111 through M1's gate-source capacitance. The I_DC cascode's own recovery gave 0.13 fC of the other sign. Both were found by splitting RAMP's current into its four blocks in a transfer run at ss_hot | Load fingers of 5.25u/0.35u (same W/L as 7.5u/0.5u, half the gate area), so M1 stays saturated with RAMP at 0 V, and 864 µm² of tail bias decoupling. Memory 0.22 to 0.65 ps at the four corners with C8 at 6 µm (memory attempts below) |
-| 35 | From zero supplies at ss_cold only every second period gives its edge | Not found yet. With the comparator of failure 34 RAMP crosses VREF about 16.1 ns into the period and the latch sets 4.5 ns later, after CLR, against 2.4 ns in the steady transfer bench. The bench's IREF sink stays saturated | Open, listed in `signoff/pending` |
+| 35 | From zero supplies at ss_cold only every second period gives its edge | Not found yet. With the comparator of failure 34 RAMP crosses VREF about 16.1 ns into the period and the latch sets 4.5 ns later, after CLR, against 2.4 ns in the steady transfer bench. The bench's IREF sink stays saturated | The long power-up record settles at ss_cold with no missing edge once it judges RAMP's crossing (failure 47), with the raised IREF pin (failure 43) |
 | 36 | pj_mod gave one STEER pulse in slot 0 of the first modulator period with JW = -512 held from reset | The accumulator reset to 0 and the decision is acc ≥ 0 | The accumulator resets to -1, and the rtl bench counts ones from the first period after reset |
 | 37 | The ones density read half a code low between the ends of the word range | The dither ran from -64 to +63 codes, a mean of -0.5 code | An odd dither from -63 to +63 with zero mean, its magnitude shifted near the ends; the rtl bench holds the density within a quarter of a code |
 | 38 | The modulator missed setup by 1.36 ns at the slow corner in the stock flow | Dither shift, two adds and the accumulator formed one path | The step input is registered a slot ahead, the accumulator keeps its decision in its top bit and updates one edge later; +0.19 ns at the slow corner, bits unchanged against the integer model |
 | 39 | The model's 16 settled delays differed from the whole circuit's by up to 0.93 ps at tt | The ramp run set its latch from a bench source at a nominal step per one, so its comparator recovered at other times than in the core | The ramp run holds the core's latch and output buffer; its edges agree with the whole circuit's within 0.04 ps at every corner (model_pattern_agreement attempts below) |
+| 40 | With IREF at 9.5 µA the latch set only 0.66 ns before CLR at ss_cold, RAMP rested 6.8 mV above its floor at release, and the memory read 72 ps | The crossing follows C·VREF/I_DC, so a reference 5% low moves it about 0.8 ns later, while the comparator took 2.5 ns from the crossing to the latch. The extracted comparator was about 0.5 ns slower than its schematic, mostly from the wiring on `amp` (0.33 ns), OUT and sense | Comparator tail at 96 µA, copies 1:1 with the diode loads, no MIM on `amp`, and an NMOS-heavy threshold inverter (M9 4u, M10 2u) whose trip falls with temperature, so the cold decision gains while the hot one keeps its length and noise. The latch sets 1.41 ns or more before the release at every corner with IREF at 9.5 µA (transfer bench), and the power-up bench's margin row is met |
+| 41 | The reset residual read 149 µV at ss_cold with IREF at 9.5 µA on a schematic trial that already set the latch 1.18 ns before CLR | Not the switch's settling (59 Ω and 1.1 pF settle in 0.5 ns): the pair's tail settles after the set and drags RAMP through M1's gate capacitance about 0.7 mV below its floor, recovering in about 0.15 ns | The decision was made faster still (the inverter of failure 40), so the reset lasts about 1.3 ns or more; 33 µV at ss_cold and 83 µV at ss_hot with IREF at 9.5 µA |
+| 42 | DRC M1.b (10 errors) with the comparator's M9 as four 0.13 µm fingers | The generator's gate pads of neighbouring short fingers come closer than 0.18 µm | M9 is two single-finger devices in rings of their own, 1.0 µm apart and strapped on Metal1 (a 0.3 µm gap broke Cnt.b and M1.b) |
+| 43 | The IREF pin sat at 0.16 V at ss_cold, and the power-up bench's NMOS sink drew about 9% less than its 10 µA | The pin was the bottom of the resistor chain below VBP that made the cascode biases | The pin joins VBP through 2 kΩ, and the cascode biases come from a 5-unit replica diode and its chain, pulled down by an NMOS copy of a 5-unit leg, so they still follow VDDA less the PMOS gate voltage. The pin is at 416 mV or more at every corner (row iref_pin_headroom) |
+| 44 | The current term of the jitter row rose from 7.081 to 7.142 ps at ss_hot with the chain moved off VBP | In the old mirror C2 and C3 also loaded VBP through the chain, so VBP lost 0.6 pF and its noise band widened | C1 raised from 0.3 to 0.9 pF, which restores 5.4 pF on VBP and its settling; 7.080 ps |
+| 45 | The power-up bench's first sink drew 10.26 µA at ff_hot against 9.5 µA | Its devices sat in weak inversion and the reference cascode went into triode at the hot corners | Sink devices 6u/6u in strong inversion with 20u/1u cascodes, within 0.4% of 9.5 µA from 0.4 V at the pin; the bench fails any run whose sink is more than 2% off |
+| 46 | From zero supplies with IREF at 9.5 µA, periods 9 to 12 after RST_N's release give no edge at tt, ss_cold and ss_hot | VBP is decoupled to VDDA (5.4 pF), so it rises with the supply and the mirror starts off. The sink alone pulls VBP down by about 0.5 V, about 300 ns, before I_DC can carry RAMP to VREF within a period | Open, listed in `signoff/pending` (powerup_edges attempts below). A start-up path that pulls VBP down while the bias is off is the next step |
+| 47 | The two-microsecond power-up record failed at ss_cold on 0.07 ps of scatter | It judged settling on the output edge, which carries the simulator's scatter through the decision | It judges RAMP's crossing, as the other benches do; it settles at 1302.5 ns with no missing edge at ss_cold, so failure 35 no longer occurs |
 
 ## 2 Attempts at missed limits
 
@@ -80,6 +88,11 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | steer_run_charge | 1 | First drawn steered cell, its driver's output wires 0.19 µm from their gate wires | -0.021 fC at tt (RAMP at 0.30 V) against 0.015 fC | `signoff sim signoff/pj_steer.toml steer`, extracted |
 | steer_run_charge | 2 | Driver outputs moved 0.5 µm from the gate wires, STEER through a kit sg13g2_buf_2 | 0.0089 (tt) to 0.0151 fC (ss_cold), where the buffer widens the 2.5 ns pulse by 7.4 ps | `signoff run signoff/pj_steer.toml`, extracted |
 | steer_run_charge | 3 | Same cell, STEER straight from a 50 Ω source, since the logic's pulse-width error has its own item (steer_skew_row) | 0.0101 (ss_cold) to 0.0159 fC (ss_hot), 0.0151 fC at tt. gate_dump lags gate_ramp by 26 to 38 ps in the cell's own driver. Lengthening the gate_ramp inverter to line up the edges gave 0.036 to 0.039 fC in a trial | `signoff run signoff/pj_steer.toml`, extracted |
+| set_to_clr_margin | 1 | Comparator as landed (64 µA tail, 1.5x copies, 58 fF on `amp`), IREF at 9.5 µA | 0.66 ns at ss_cold (transfer bench, reset_time) and 0.76 ns (power-up bench) against 1.0 ns | `signoff sim ... transfer --at iref=9.5u` and `... powerup`, extracted |
+| set_to_clr_margin | 2 | Schematic trials: tail 96 µA with 1.5x copies; PMOS copies degenerated by 2 kΩ; C8 at 5 or 4 µm; a three-inverter output; degenerated NMOS loads; a five-transistor OTA; current sinks beside the loads | each either failed the jitter row at ss_hot (15.2 to 18.9 ps), did not trip, or gained less than 0.2 ns at ss_cold. Not adopted | block bench and noise bench, schematic with estimated wiring |
+| set_to_clr_margin | 3 | Tail 96 µA, copies 1:1, NMOS-heavy inverter (M9 4u), no MIM on `amp`, drawn | 1.41 ns at ss_cold with IREF at 9.5 µA (transfer), 1.46 ns (power-up bench), met at every corner; jitter 9.45 to 14.45 ps. Adopted | `signoff sim ... transfer --at iref=9.5u`, `... powerup`, `... noise`, extracted |
+| powerup_edges | 1 | Mirror with the raised IREF pin, comparator as landed, IREF at 9.5 µA from a cascoded NMOS sink, RST_N released at 120 ns | 1 (tt), 4 (ss_cold), 3 (ss_hot), 0 (ff_hot) missing edges from the 10th period after the release, against 0 | `signoff sim ... powerup`, extracted |
+| powerup_edges | 2 | Attempt 1 with the comparator of set_to_clr_margin attempt 3 | 1, 4, 3 and 0 missing edges, no change, since the start of the bias and not the decision sets the first edge | `signoff sim ... powerup`, extracted |
 
 Trials of attempt 3 at ss_hot, each on the whole circuit with the noise bench as it was
 then (static estimate only), are given in the table below (comparator term, then total).
