@@ -516,3 +516,69 @@ with the cases met on the way. Figures come from one ``signoff run`` of every co
        reset, and its tail bias carries 864 µm² of decoupling. The memory row reads
        0.22 to 0.65 ps over the corners, and the jitter row 10.7 to 14.3 ps.
 
+
+10 Timing with a real reference
+===============================
+
+The third review of the built circuit (findings 19 to 27 of the plan's review) found that
+the circuit worked only with the bench's ideal IREF. The cases are covered as given in the
+table below. Figures come from ``signoff sim`` runs of the named bench at each corner with
+pj_ramp, pj_steer and pj_comp extracted, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 58
+
+   * - No
+     - Case
+     - Fix, and the test or run that covers it
+   * - 19
+     - From power-up at ss_cold with an NMOS-mirror sink the latch set on CLR's rise, and
+       every second period lost its edge.
+     - The comparator decides faster at the cold corner (failure 40 of ``doc/failures.md``).
+       The power-up bench runs in CI at every corner with IREF at 9.5 µA from a cascoded NMOS
+       sink (within 2% of 9.5 µA or the bench fails). Its rows set_to_clr_margin and
+       powerup_reset_residual are met (1.46 ns and 5.4 µV at ss_cold). Row powerup_edges
+       misses in periods 9 to 12 after the release (failure 46) and is open in
+       ``signoff/pending``. The long record (``make powerup``) settles at ss_cold.
+   * - 20
+     - No row saw the decision's time against the reference.
+     - Own row set_to_clr_margin on the power-up bench, and ``make reference`` records the
+       transfer bench with IREF at 9.5 and 10.5 µA at the four corners in
+       ``doc/reference.md``. At 9.5 µA the latch sets 1.41 ns or more before the release at
+       every corner (transfer). The memory reads 2.4 ps (ss_cold) and 2.1 ps (ss_hot) there,
+       above the 2 ps that the memory row holds at the nominal 10 µA.
+   * - 21
+     - The harmonic is the modulator's, with 0.2 dB of margin on the stretch row at ss_cold.
+     - Belongs to the 2-bit mode, not built yet. The model bench's rows are run in CI as before.
+   * - 22
+     - The model is a table of the circuit and cannot grow to the 2-bit mode.
+     - Not built yet. model_pattern_agreement stays open in ``signoff/pending``.
+   * - 23
+     - pj_mod draws 3.32 mW at 400 MHz.
+     - Not built yet (the 2-bit mode's logic). The flow bench prints flow.power_mw.
+   * - 24
+     - The goal on flow.power_mw could not be read by the goals check.
+     - The amended lock holds no such goal. The flow bench prints the figure, the datasheet
+       carries it, and the tool row is gone from ``signoff/pending``.
+   * - 25
+     - CI took 39.6 minutes against 30.
+     - The mismatch bench steps at up to 100 ps (span within 1.5 ps of the 20 ps step, same
+       seeds), idc_leg_14_units is caught by the tone run at tt instead of transfer at four
+       corners, the whole circuit signs off with one and a half times the cores so that the
+       four model reruns of dump_switch_short start together, the drawn blocks take one core
+       each, and the flow runs beside the tests. ``.ci/run`` prints the time of each stage.
+   * - 26
+     - A 1.0 ns decision cannot be had with the jitter and power rows.
+     - The binding guard is the set-to-CLR margin. The comparator draws a 96 µA tail, so the
+       analog supply rises to about 0.34 mW at tt (sine bench). Jitter reads 9.45 to 14.45 ps
+       (noise bench), so the row is met but the 12 ps aim is missed at ss_hot and ff_hot.
+   * - 27
+     - A set after CLR cannot be made harmless while RAMP is released at CLR's rise.
+     - No recovery is built. The set_to_clr_margin row stands.
+
+The IREF pin was raised as well. It sat at the bottom of the chain that made the cascode
+biases, at 0.16 V at ss_cold. It now joins VBP through 2 kΩ, and the biases come from a
+replica diode and its own chain (failures 43 and 44). Own row iref_pin_headroom on the
+headroom bench holds the pin at 300 mV or more with 10 µA drawn, and it reads 416 mV at
+ss_cold.

@@ -29,10 +29,10 @@ The blocks are listed in the table below.
 
 | Block | Source | Contents | Layout |
 |---|---|---|---|
-| pj_mirror | `xschem/pj_mirror.sch` | cascoded PMOS mirror of source-degenerated 2u/1u units, 10-unit diode, 27-unit I_DC leg, filtered VBP | not drawn |
+| pj_mirror | `xschem/pj_mirror.sch` | cascoded PMOS mirror of source-degenerated 2u/1u units, 10-unit diode with the IREF pin on VBP, 27-unit I_DC leg, cascode biases from a replica diode, filtered VBP | not drawn |
 | pj_steer | `xschem/pj_steer.sch` | unit source and cascode, PMOS switch pair, NMOS diode dummy, local driver | `layout/pj_steer.tcl`, 452 µm² |
 | pj_ramp | `xschem/pj_ramp.sch` | 0.87 pF cap_cmim and NMOS reset switch | `layout/pj_ramp.tcl`, 834 µm² |
-| pj_comp | `xschem/pj_comp.sch` | PMOS-input pair with short, wide diode loads, decoupled tail bias, current copies into the decision node, output inverter | `layout/pj_comp.tcl`, 2366 µm² |
+| pj_comp | `xschem/pj_comp.sch` | PMOS-input pair with short, wide diode loads, decoupled tail bias, 1:1 current copies into the decision node, NMOS-heavy output inverter | `layout/pj_comp.tcl`, 2688 µm² |
 | pj_latch | `xschem/pj_latch.sch` | NOR set-reset latch, reset dominant | not drawn |
 | pj_obuf | `xschem/pj_obuf.sch` | tapered inverter chain into CLKOUT | not drawn |
 | pj_core | `spice/pj_core.sp` | the analog core, joining the leaf cells, with the wiring between blocks as estimates | |
@@ -41,6 +41,8 @@ The blocks are listed in the table below.
 | pj_model | `model/pj_model.sv` | real-number model of the core, with the integer model of pj_mod in `model/pj_mod_model.sv` | |
 
 ## 2 Results
+
+The table below is still that of the clean-clone run made before the comparator and the mirror were changed for the timing with a real reference (design review section 10). The figures of those changes come from single-corner `signoff sim` runs, drawn blocks extracted: transfer rows met at every corner, jitter 9.45 to 14.45 ps (ss_hot), analog power about 0.34 mW at tt, comparator area 2688 µm² with comp_delay at most 1.41 ns (row tightened to 1.7 ns), and the power-up rows of the datasheet's section 7.
 
 The figures below come from one run of `make signoff` (the check that CI runs) in a clean
 clone with an empty HOME on 8 cores, which runs `signoff run` on every configuration in
@@ -137,6 +139,7 @@ The runs kept outside CI, whose results are committed in `doc/`, are run by:
 ```
 make crossings
 make powerup
+make reference
 ```
 
 The modulator alone goes through the kit's stock OpenROAD flow, with its reports in

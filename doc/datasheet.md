@@ -41,7 +41,7 @@ The pins of the top level (`spice/poise_jitter.sp`) are listed in the table belo
 |---|---|---|---|
 | VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply |
 | VDDD, VSSD | supply | 1.08 to 1.32 V | modulator supply |
-| IREF | input | 10 µA drawn out of the pin | reference current; the pin sits between 0.16 V (ss_cold) and 0.64 V (ff_hot) |
+| IREF | input | 10 µA drawn out of the pin, 9.5 to 10.5 µA | reference current; the pin sits between 0.42 V (ss_cold) and 0.86 V (ff_hot) with 10 µA drawn (headroom bench), so a cascoded sink fits |
 | VREF | input | 0.40 V, at most 0.42 V | comparator threshold |
 | CLK | input | 400 MHz | slot clock |
 | RST_N | input | logic | reset of the modulator, low active, asserted asynchronously and released from a CLK register |
@@ -66,6 +66,8 @@ each corner named there.
 | ff_hot | fast | 1.32 V | 125 °C | bcs |
 
 ## 4 Results
+
+The table below is still that of the clean-clone run made before the comparator and the mirror were changed for the timing with a real reference (design review section 10). The figures of those changes come from single-corner `signoff sim` runs, drawn blocks extracted: transfer rows met at every corner, jitter 9.45 to 14.45 ps (ss_hot), analog power about 0.34 mW at tt, comparator area 2688 µm² with comp_delay at most 1.41 ns (row tightened to 1.7 ns), and the power-up rows of section 7.
 
 The results are listed in the table below. They come from one run of `make signoff`, the
 check that CI runs, in a clean clone with an empty HOME on 8 cores (CI=true, 2026-12-23).
@@ -147,21 +149,31 @@ capacitance times its slew. The terms are listed in the table below (rms, same r
 | total with the window term (the row) | 10.93 ps | 10.66 ps | 14.28 ps | 12.80 ps |
 | comparator delay t_d, crossing to its output | 1.61 ns | 2.14 ns | 1.55 ns | 1.41 ns |
 
-## 7 Power-up
+## 7 Power-up and reference range
 
-Both supplies rise from zero in 100 ns with IREF drawn by an NMOS mirror, RST_N is released at
-120 ns and pattern 0101 repeats (`make powerup`, recorded in `doc/powerup.md`, drawn blocks
-extracted). The time to the first period from which every delay stays within 1 ps of its
-settled value is listed in the table below.
+The power-up bench runs in CI at every corner. Both supplies rise from zero in 100 ns, IREF is
+drawn at 9.5 µA by a cascoded NMOS sink (held within 2% of 9.5 µA by the bench), RST_N is
+released at 120 ns and pattern 0101 repeats for 40 periods. Its figures (`signoff sim
+signoff/poise_jitter.toml powerup`, drawn blocks extracted, before the last clean-clone run)
+are listed in the table below.
 
-| Corner | Settled after | Settled delay | IREF pin |
-|---|---|---|---|
-| tt | 1.10 µs | 14.620 ns | 0.36 V |
-| ss_cold | no settled delay | | |
-| ss_hot | 1.36 µs | 17.251 ns | 0.23 V |
-| ff_hot | 1.16 µs | 11.437 ns | 0.56 V |
+| Figure | tt | ss_cold | ss_hot | ff_hot | Row |
+|---|---|---|---|---|---|
+| latch set to CLR's rise, settled periods | 3.07 ns | 1.46 ns | 1.66 ns | 4.23 ns | set_to_clr_margin, at least 1.0 ns |
+| RAMP above its floor at release | 2.6 µV | 5.4 µV | 25.5 µV | 1.8 µV | powerup_reset_residual, at most 100 µV |
+| missing edges from the 10th period after release | 1 | 4 | 3 | 0 | powerup_edges, at most 0, open |
+| IREF pin | 0.63 V | 0.43 V | 0.50 V | 0.87 V | |
 
-At ss_cold only every second period gives its edge after power-up, which is open (section 10).
+VBP is decoupled to VDDA, so it rises with the supply and the sink alone must pull it down.
+The first edge therefore comes 8 to 13 periods after the release (section 10). The long record
+at 10 µA (`make powerup`, `doc/powerup.md`) gives the time to a delay settled within 1 ps.
+
+The rows of this datasheet were run with IREF at 10 µA, and the transfer bench was also run at
+9.5 and 10.5 µA at the four corners (`make reference`, recorded in `doc/reference.md`, drawn
+blocks extracted). Every transfer row is met over that range except the memory row at 9.5 µA,
+which reads 2.44 ps at ss_cold and 2.12 ps at ss_hot against its 2 ps at 10 µA. The IREF range
+over which the rows were run is therefore 9.5 to 10.5 µA, and a reference 5% low costs the
+memory row at the slow corners.
 
 ## 8 Layout
 
@@ -229,5 +241,4 @@ in `signoff/pending`. The design's failures and the attempts at missed rows are 
 | model_pattern_agreement (own row) | 0.42 ps (tt) to 1.05 ps (ss_hot) against 0.5 ps | three recorded attempts, cause not found |
 | steer_run_charge (pj_steer) | 0.0151 fC (tt), 0.0159 fC (ss_hot) against 0.015 fC | three recorded attempts, the cell's own driver skews its two gates by 26 to 38 ps |
 | steer_run_charge at the crossings | 0.0152 to 0.0235 fC at three of six crossings | same cause |
-| comparator delay against the plan | 2.4 ns from the crossing to the latch at ss_cold against the plan's 1.0 ns | the reset keeps 1.66 ns, and every row that depends on it is met |
-| power-up at ss_cold | only every second period gives its edge | cause not found |
+| powerup_edges (own row) | 1 (tt), 4 (ss_cold), 3 (ss_hot), 0 (ff_hot) missing edges from the 10th period after release | two recorded attempts, VBP's start behind its 5.4 pF to VDDA |
