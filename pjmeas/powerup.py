@@ -118,18 +118,23 @@ def measure(record, vdd, vddd, vref):
 # ------------------------------------------------------------------------------
 # Record outside CI
 # ------------------------------------------------------------------------------
-def settle_time(periods):
+def settle_time(periods, moments=None):
     """(start of the first period from which every delay is within WITHIN of the final one, final delay).
 
     The final delay is the mean of the last FINAL periods, whose last two must agree within edges.SETTLED.
+    Given RAMP's crossing in each period (moments), those are compared in place of the delays, since the
+    edge carries about 0.1 ps of the simulator's own scatter through the comparator's decision.
     """
     if len(periods) < FINAL + 1:
         raise MeasurementError(f"the record holds {len(periods)} periods, too few to judge settling")
     last = [period.delay for period in periods[-FINAL:]]
     if None in last:
         raise MeasurementError("one of the last periods gave no single edge")
-    if abs(last[-1] - last[-2]) > edges.SETTLED:
-        raise MeasurementError(f"the delay still moves by {(last[-1] - last[-2]) * 1e12:.3f} ps at the end of the record")
+    judged = last if moments is None else moments[-2:]
+    if None in judged:
+        raise MeasurementError("one of the last periods gave no ramp crossing")
+    if abs(judged[-1] - judged[-2]) > edges.SETTLED:
+        raise MeasurementError(f"the delay still moves by {(judged[-1] - judged[-2]) * 1e12:.3f} ps at the end of the record")
     final = float(np.mean(last))
     first = len(periods)
     for index in reversed(range(len(periods))):
@@ -143,7 +148,7 @@ def settle_time(periods):
 def measure_record(record, vdd, vddd, vref):
     periods = edges.cut(record, vdd, vddd, vref)
     edges.pair(periods, words.words("powerup_record"))
-    settled, final = settle_time(periods)
+    settled, final = settle_time(periods, [edges.ramp_crossing(record, period, vref) for period in periods[-2:]])
     late = [period for period in periods if period.start >= settled]
     return [figure("settle_ns", settled * 1e9),
             figure("delay_ns", final * 1e9),

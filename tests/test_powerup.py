@@ -208,3 +208,13 @@ def test_missing_final_edge_fails():
     delays[-1] = None
     with pytest.raises(MeasurementError, match="no single edge"):
         powerup.settle_time(periods(delays))
+
+
+def test_scatter_on_the_edge_is_judged_on_the_crossing():
+    delays = decaying()
+    delays[-1] += 0.07e-12
+    with pytest.raises(MeasurementError, match="still moves"):
+        powerup.settle_time(periods(delays))
+    settled, _ = powerup.settle_time(periods(delays), [5e-9, 5e-9 + 0.01e-12])
+    assert settled == pytest.approx(100e-9 + 11 * PERIOD)
+
