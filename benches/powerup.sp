@@ -8,7 +8,7 @@ poise-jitter powerup: supplies from zero, IREF at 9.5 uA from a cascoded sink
 .control
 set wr_singlescale
 set wr_vecnames
-save clk sync xdut.clr xdut.steer clkout vref iref floor i(vsink) i(vsink_floor) xdut.xcore.ramp xdut.xcore.rst
+save clk sync xdut.clr xdut.steer clkout vref iref floor i(vsink) i(vsink_floor) xdut.xcore.ramp xdut.xcore.rst xdut.xcore.xmirror.start
 tran 10p 965n 0 20p uic
 let ramp = v(xdut.xcore.ramp)
 let clr = v(xdut.clr)
@@ -16,6 +16,7 @@ let steer = v(xdut.steer)
 let rst = v(xdut.xcore.rst)
 let isink = i(vsink)
 let isink_floor = i(vsink_floor)
-wrdata powerup.dat clk sync clr steer clkout ramp rst vref iref floor isink isink_floor
+let startup = v(xdut.xcore.xmirror.start)
+wrdata powerup.dat clk sync clr steer clkout ramp rst vref iref floor isink isink_floor startup
 .endc
 .end

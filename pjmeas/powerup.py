@@ -94,6 +94,15 @@ def sink_current(record, column, start, stop):
     return current
 
 
+def startup_gate(record, start, stop):
+    """Largest magnitude of the start-up gate in pj_mirror over [start, stop), which is 0 V once released."""
+    time = record.time
+    inside = (time >= start) & (time < stop)
+    if not np.any(inside):
+        raise MeasurementError("no sample of the start-up gate in the settled periods")
+    return float(np.max(np.abs(record["startup"][inside])))
+
+
 def measure(record, vdd, vddd, vref):
     periods = edges.cut(record, vdd, vddd, vref)
     edges.pair(periods, words.words("powerup"))
@@ -110,6 +119,7 @@ def measure(record, vdd, vddd, vref):
             figure("crossing_drift_ps", drift * 1e12),
             figure("sink_ua", sink * 1e6),
             figure("iref_pin_mv", average(record.time, record["iref"], start, stop) * 1e3),
+            figure("startup_gate_mv", startup_gate(record, start, stop) * 1e3),
             figure("clr_margin_ns", (min(margins) - max(drift, 0.0)) * 1e9),
             figure("reset_residual_uv", transfer.reset_residual(record, settled, vddd) * 1e6),
             figure("delay_ns", float(np.mean([period.delay for period in settled])) * 1e9)]

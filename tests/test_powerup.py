@@ -33,6 +33,7 @@ def powerup_record(delays=None, sink=9.5e-6, sink_floor=9.5e-6, residuals=None, 
     record.columns["isink"] = np.full_like(time, sink)
     record.columns["isink_floor"] = np.full_like(time, sink_floor)
     record.columns["iref"] = np.full_like(time, PIN)
+    record.columns["startup"] = np.full_like(time, -0.2e-3)
     return record
 
 
@@ -60,6 +61,7 @@ def test_known_margin_residual_and_sink():
     assert figures["sink_ua"] == pytest.approx(9.36, abs=1e-4)
     assert figures["iref_pin_mv"] == pytest.approx(420, abs=1e-3)
     assert figures["delay_ns"] == pytest.approx(14.6, abs=1e-4)
+    assert figures["startup_gate_mv"] == pytest.approx(0.2, abs=1e-6)
 
 
 def delay_set(record, index, lag):
@@ -137,6 +139,20 @@ def test_missing_edge_among_the_settled_fails():
 def test_sink_off_by_more_than_two_percent_fails(currents):
     with pytest.raises(MeasurementError, match="more than 2%"):
         powerup.measure(powerup_record(sink=currents[0], sink_floor=currents[1]), 1.2, 1.2, 0.4)
+
+
+def test_start_up_held_in_the_settled_periods_shows():
+    record = powerup_record()
+    stop = synthetic.RESET_TIME + SETTLED[-1] * PERIOD
+    record.columns["startup"][(record.time > stop - 30e-9) & (record.time < stop - 29e-9)] = 0.35
+    assert measured(record)["startup_gate_mv"] == pytest.approx(350, abs=1e-6)
+
+
+def test_record_without_start_up_gate_fails():
+    record = powerup_record()
+    del record.columns["startup"]
+    with pytest.raises(MeasurementError, match="no vector startup"):
+        powerup.measure(record, 1.2, 1.2, 0.4)
 
 
 def test_record_without_sink_current_fails():

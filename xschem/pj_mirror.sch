@@ -423,3 +423,202 @@ C {lab_pin.sym} 1720 1150 0 1 {name=l135 sig_type=std_logic lab=chain_bottom}
 N 1720 1230 1720 1250 {lab=VSSA}
 C {lab_pin.sym} 1720 1250 0 1 {name=l136 sig_type=std_logic lab=VSSA}
 T {estimated routing of the bias legs, 1 fF} 1000 1300 0 0 0.2 0.2 {}
+T {start-up} 100 2060 0 0 0.3 0.3 {}
+T {Held at power-up, released once the copy
+carries about 1.6 times its current, then
+latched off: VBP and the cascode chain start
+below their settled values, so I_DC and the
+comparator tail reach theirs from above.} 400 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 180 2260 0 0 {name=RS1
+w=0.5e-6
+l=140e-6
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1}
+N 180 2230 180 2210 {lab=VDDA}
+C {lab_pin.sym} 180 2210 0 1 {name=l301 sig_type=std_logic lab=VDDA}
+N 180 2290 180 2310 {lab=start_top}
+C {lab_pin.sym} 180 2310 0 1 {name=l302 sig_type=std_logic lab=start_top}
+T {73 kohm: the release
+threshold, about 8 uA} 20 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 2440 0 0 {name=MS5
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 180 2410 180 2390 {lab=start_top}
+C {lab_pin.sym} 180 2390 0 1 {name=l303 sig_type=std_logic lab=start_top}
+N 180 2470 180 2490 {lab=start}
+C {lab_pin.sym} 180 2490 0 1 {name=l304 sig_type=std_logic lab=start}
+N 140 2440 110 2440 {lab=run}
+C {lab_pin.sym} 110 2440 0 0 {name=l305 sig_type=std_logic lab=run}
+N 180 2440 210 2440 {lab=VDDA}
+C {lab_pin.sym} 210 2440 0 1 {name=l306 sig_type=std_logic lab=VDDA}
+T {cuts RS1 once released,
+no static current} 20 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2260 0 0 {name=MS2
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 580 2230 580 2210 {lab=start}
+C {lab_pin.sym} 580 2210 0 1 {name=l307 sig_type=std_logic lab=start}
+N 580 2290 580 2310 {lab=VSSA}
+C {lab_pin.sym} 580 2310 0 1 {name=l308 sig_type=std_logic lab=VSSA}
+N 540 2260 510 2260 {lab=copy_drain}
+C {lab_pin.sym} 510 2260 0 0 {name=l309 sig_type=std_logic lab=copy_drain}
+N 580 2260 610 2260 {lab=VSSA}
+C {lab_pin.sym} 610 2260 0 1 {name=l310 sig_type=std_logic lab=VSSA}
+T {senses the copy: M8 at a
+quarter of its gate area} 480 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2440 0 0 {name=MS4
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 580 2410 580 2390 {lab=start}
+C {lab_pin.sym} 580 2390 0 1 {name=l311 sig_type=std_logic lab=start}
+N 580 2470 580 2490 {lab=VSSA}
+C {lab_pin.sym} 580 2490 0 1 {name=l312 sig_type=std_logic lab=VSSA}
+N 540 2440 510 2440 {lab=run}
+C {lab_pin.sym} 510 2440 0 0 {name=l313 sig_type=std_logic lab=run}
+N 580 2440 610 2440 {lab=VSSA}
+C {lab_pin.sym} 610 2440 0 1 {name=l314 sig_type=std_logic lab=VSSA}
+T {holds start low once
+released; weak, so RS1
+wins at power-up} 480 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2260 0 0 {name=MS6
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 980 2230 980 2210 {lab=VDDA}
+C {lab_pin.sym} 980 2210 0 1 {name=l315 sig_type=std_logic lab=VDDA}
+N 980 2290 980 2310 {lab=run}
+C {lab_pin.sym} 980 2310 0 1 {name=l316 sig_type=std_logic lab=run}
+N 940 2260 910 2260 {lab=start}
+C {lab_pin.sym} 910 2260 0 0 {name=l317 sig_type=std_logic lab=start}
+N 980 2260 1010 2260 {lab=VDDA}
+C {lab_pin.sym} 1010 2260 0 1 {name=l318 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2440 0 0 {name=MS7
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 980 2410 980 2390 {lab=run}
+C {lab_pin.sym} 980 2390 0 1 {name=l319 sig_type=std_logic lab=run}
+N 980 2470 980 2490 {lab=VSSA}
+C {lab_pin.sym} 980 2490 0 1 {name=l320 sig_type=std_logic lab=VSSA}
+N 940 2440 910 2440 {lab=start}
+C {lab_pin.sym} 910 2440 0 0 {name=l321 sig_type=std_logic lab=start}
+N 980 2440 1010 2440 {lab=VSSA}
+C {lab_pin.sym} 1010 2440 0 1 {name=l322 sig_type=std_logic lab=VSSA}
+T {inverter: start to run} 880 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2260 0 0 {name=MS1
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1380 2230 1380 2210 {lab=VBP}
+C {lab_pin.sym} 1380 2210 0 1 {name=l323 sig_type=std_logic lab=VBP}
+N 1380 2290 1380 2310 {lab=VSSA}
+C {lab_pin.sym} 1380 2310 0 1 {name=l324 sig_type=std_logic lab=VSSA}
+N 1340 2260 1310 2260 {lab=start}
+C {lab_pin.sym} 1310 2260 0 0 {name=l325 sig_type=std_logic lab=start}
+N 1380 2260 1410 2260 {lab=VSSA}
+C {lab_pin.sym} 1410 2260 0 1 {name=l326 sig_type=std_logic lab=VSSA}
+T {pulls VBP down while
+held; L = 1 um keeps its
+leakage off VBP when off} 1280 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2440 0 0 {name=MS3
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1380 2410 1380 2390 {lab=chain_bottom}
+C {lab_pin.sym} 1380 2390 0 1 {name=l327 sig_type=std_logic lab=chain_bottom}
+N 1380 2470 1380 2490 {lab=VSSA}
+C {lab_pin.sym} 1380 2490 0 1 {name=l328 sig_type=std_logic lab=VSSA}
+N 1340 2440 1310 2440 {lab=start}
+C {lab_pin.sym} 1310 2440 0 0 {name=l329 sig_type=std_logic lab=start}
+N 1380 2440 1410 2440 {lab=VSSA}
+C {lab_pin.sym} 1410 2440 0 1 {name=l330 sig_type=std_logic lab=VSSA}
+T {pulls the cascode chain
+down with VBP, so the
+reference cascode conducts
+at release} 1280 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 2260 0 0 {name=MS8
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1780 2230 1780 2210 {lab=VDDA}
+C {lab_pin.sym} 1780 2210 0 1 {name=l331 sig_type=std_logic lab=VDDA}
+N 1780 2290 1780 2310 {lab=VDDA}
+C {lab_pin.sym} 1780 2310 0 1 {name=l332 sig_type=std_logic lab=VDDA}
+N 1740 2260 1710 2260 {lab=start}
+C {lab_pin.sym} 1710 2260 0 0 {name=l333 sig_type=std_logic lab=start}
+N 1780 2260 1810 2260 {lab=VDDA}
+C {lab_pin.sym} 1810 2260 0 1 {name=l334 sig_type=std_logic lab=VDDA}
+T {start follows VDDA
+at power-up} 1680 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2440 0 0 {name=MS9
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1780 2410 1780 2390 {lab=VSSA}
+C {lab_pin.sym} 1780 2390 0 1 {name=l335 sig_type=std_logic lab=VSSA}
+N 1780 2470 1780 2490 {lab=VSSA}
+C {lab_pin.sym} 1780 2490 0 1 {name=l336 sig_type=std_logic lab=VSSA}
+N 1740 2440 1710 2440 {lab=run}
+C {lab_pin.sym} 1710 2440 0 0 {name=l337 sig_type=std_logic lab=run}
+N 1780 2440 1810 2440 {lab=VSSA}
+C {lab_pin.sym} 1810 2440 0 1 {name=l338 sig_type=std_logic lab=VSSA}
+T {run held low
+at power-up} 1680 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2160 2260 0 0 {name=C19 model=cparasitic C=1f spiceprefix=X}
+N 2160 2230 2160 2210 {lab=start}
+C {lab_pin.sym} 2160 2210 0 1 {name=l339 sig_type=std_logic lab=start}
+N 2160 2290 2160 2310 {lab=VSSA}
+C {lab_pin.sym} 2160 2310 0 1 {name=l340 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 2340 2260 0 0 {name=C20 model=cparasitic C=1f spiceprefix=X}
+N 2340 2230 2340 2210 {lab=run}
+C {lab_pin.sym} 2340 2210 0 1 {name=l341 sig_type=std_logic lab=run}
+N 2340 2290 2340 2310 {lab=VSSA}
+C {lab_pin.sym} 2340 2310 0 1 {name=l342 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 2520 2260 0 0 {name=C21 model=cparasitic C=1f spiceprefix=X}
+N 2520 2230 2520 2210 {lab=start_top}
+C {lab_pin.sym} 2520 2210 0 1 {name=l343 sig_type=std_logic lab=start_top}
+N 2520 2290 2520 2310 {lab=VSSA}
+C {lab_pin.sym} 2520 2310 0 1 {name=l344 sig_type=std_logic lab=VSSA}
+T {estimated routing of the start-up, 1 fF} 2160 2360 0 0 0.2 0.2 {}
