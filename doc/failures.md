@@ -56,6 +56,7 @@ The failures are listed in the table below, oldest first.
 | 45 | The power-up bench's first sink drew 10.26 µA at ff_hot against 9.5 µA | Its devices sat in weak inversion and the reference cascode went into triode at the hot corners | Sink devices 6u/6u in strong inversion with 20u/1u cascodes, within 0.4% of 9.5 µA from 0.4 V at the pin; the bench fails any run whose sink is more than 2% off |
 | 46 | From zero supplies with IREF at 9.5 µA, periods 9 to 12 after RST_N's release give no edge at tt, ss_cold and ss_hot | VBP is decoupled to VDDA (5.4 pF), so it rises with the supply and the mirror starts off. The sink alone pulls VBP down by about 0.5 V, about 300 ns, before I_DC can carry RAMP to VREF within a period | Open, listed in `signoff/pending` (powerup_edges attempts below). A start-up path that pulls VBP down while the bias is off is the next step |
 | 47 | The two-microsecond power-up record failed at ss_cold on 0.07 ps of scatter | It judged settling on the output edge, which carries the simulator's scatter through the decision | It judges RAMP's crossing, as the other benches do; it settles at 1302.5 ns with no missing edge at ss_cold, so failure 35 no longer occurs |
+| 48 | A first start-up that pulled only VBP down still left VBP falling for about 40 ns after its release at ss_cold, to 57 mV against a settled 447 mV | cascode_bias, made by the replica chain from a copy of VBP, was still at 0.72 V at release, so the reference cascode M2 was nearly off and the sink kept discharging VBP | The start-up pulls the chain's bottom down beside VBP (MS3), so the reference cascode conducts as soon as the latch lets go (scratch runs of the power-up deck, drawn blocks extracted) |
 
 ## 2 Attempts at missed limits
 
@@ -93,6 +94,7 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | set_to_clr_margin | 3 | Tail 96 µA, copies 1:1, NMOS-heavy inverter (M9 4u), no MIM on `amp`, drawn | 1.41 ns at ss_cold with IREF at 9.5 µA (transfer), 1.46 ns (power-up bench), met at every corner; jitter 9.45 to 14.45 ps. Adopted | `signoff sim ... transfer --at iref=9.5u`, `... powerup`, `... noise`, extracted |
 | powerup_edges | 1 | Mirror with the raised IREF pin, comparator as landed, IREF at 9.5 µA from a cascoded NMOS sink, RST_N released at 120 ns | 1 (tt), 4 (ss_cold), 3 (ss_hot), 0 (ff_hot) missing edges from the 10th period after the release, against 0 | `signoff sim ... powerup`, extracted |
 | powerup_edges | 2 | Attempt 1 with the comparator of set_to_clr_margin attempt 3 | 1, 4, 3 and 0 missing edges, no change, since the start of the bias and not the decision sets the first edge | `signoff sim ... powerup`, extracted |
+| powerup_edges | 3 | Start-up latch in pj_mirror: held at power-up, it pulls VBP (MS1) and the cascode chain (MS3) down, so the comparator's tail bias follows through its own copy of VBP, and lets go once the copy of VBP carries about 1.6 times its current (73 kΩ against MS2, a quarter of M8), then latches off with no static current | 0 missing edges at every corner from the 10th period after release, so the row is met; the first edges come in periods 1 to 4 with I_DC above its settled value, approaching from above. Set to CLR 3.08 (tt), 1.46 (ss_cold), 1.68 (ss_hot) and 4.35 ns (ff_hot), start-up gate 71 to 84 µV once released. Adopted | `signoff sim ... powerup`, extracted |
 
 Trials of attempt 3 at ss_hot, each on the whole circuit with the noise bench as it was
 then (static estimate only), are given in the table below (comparator term, then total).
