@@ -65,9 +65,11 @@ POWERUP_RUNS = Path("build/signoff/poise_jitter-powerup.sim.powerup_record")
 POWERUP_HIGH = ("ff_hot", "10.5u", Path("build/signoff/powerup_high"))
 
 
-def powerup_figures(corner, output, runs=POWERUP_RUNS):
-    """The power-up figures of one corner from its measurement's output, or the reason that there are none."""
-    log = runs / "spec/powerup_record" / corner / "post.log"
+def powerup_figures(corner, output, runs=POWERUP_RUNS, point=None):
+    """The power-up figures of one corner from its measurement's output, or the reason that there are none.
+
+    A run with parameters set on the command line has its own folder under the corner's name (point)."""
+    log = runs / "spec/powerup_record" / (point or corner) / "post.log"
     found = {}
     if log.is_file():
         for line in log.read_text().splitlines():
@@ -135,7 +137,7 @@ def main(argv=None):
             outputs = [completed.stdout + completed.stderr for completed in
                        pool.map(lambda command: subprocess.run(command, capture_output=True, text=True), commands)]
         found = [(name, "10u", *powerup_figures(name, outputs[0])[1:]) for name in POWERUP_CORNERS]
-        found.append((corner, current, *powerup_figures(corner, outputs[1], folder)[1:]))
+        found.append((corner, current, *powerup_figures(corner, outputs[1], folder, f"{corner}_iref_{current}")[1:]))
         arguments.output.write_text(powerup_markdown(found))
         print(f"{sum(figures is not None for _, _, figures, _ in found)} of {len(found)} runs measured; "
               f"written to {arguments.output}")
