@@ -8,30 +8,17 @@ poise-jitter steered cell: charge per one and per run of ones
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 
+* reference current, drawn by the cascoded sink of the power-up benches
+.param iref=10u
+.include ../iref_sink.sp
+
 * One steered cell with its own bias, so no pattern disturbs another. The bias
-* is pj_mirror's reference leg built from kit devices, with its filter on VBP
-* (both the MIM and the MOS capacitor), on VBC and on the cascode gate, and the
-* small node capacitors of its schematic.
+* comes from the netlisted pj_mirror on its own IREF sink. Its I_DC leg drains
+* into a copy of the held RAMP voltage, outside RAMP's meter.
 .subckt steer_case vdda vddd pattern ramp
-iiref      iref 0 10u
-xr5        vdda ref_source 0 rppd w=1e-6 l=39.1e-6 m=1 b=0
-xm1        ref_mid vbp ref_source vdda sg13_lv_pmos w=20u l=1u ng=10 m=1
-xm2        vbp cascode_bias ref_mid vdda sg13_lv_pmos w=20u l=1u ng=10 m=1
-xr1        vbp chain_tap 0 rppd w=0.5e-6 l=31e-6 m=1 b=0
-xr2        chain_tap iref 0 rppd w=0.5e-6 l=19e-6 m=1 b=0
-xr3        iref cascode_bias 0 rppd w=0.5e-6 l=19e-6 m=1 b=0
-xr4        chain_tap vbc 0 rppd w=0.5e-6 l=19e-6 m=1 b=0
-xc1        vbp vdda cap_cmim w=14.0e-6 l=14.0e-6 m=1
-xc2        vbc vdda cap_cmim w=14.0e-6 l=14.0e-6 m=1
-xc3        cascode_bias vdda cap_cmim w=14.0e-6 l=14.0e-6 m=1
-xm5        vdda vbp vdda vdda sg13_lv_pmos w=200u l=2u ng=20 m=1
-cvbp       vbp 0 3f
-cvbc       vbc 0 3f
-ciref      iref 0 2f
-cref_mid   ref_mid 0 1f
-ccascode   cascode_bias 0 2f
-cchain_tap chain_tap 0 1f
-cref_src   ref_source 0 1f
+xmirror    vdda 0 iref vbp vbc idc pj_mirror
+xsink      iref sink_mirror
+eidc       idc 0 ramp 0 1
 
 rsource    pattern steer 50
 xsteer     vdda 0 vbp vbc steer ramp pj_steer
