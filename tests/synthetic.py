@@ -25,7 +25,10 @@ def ramp_edge(time, moment, low, high):
 def pulses(time, starts, width, level):
     wave = np.zeros_like(time)
     for start in starts:
-        wave += ramp_edge(time, start, 0, level) - ramp_edge(time, start + width, 0, level)
+        # outside its two edges a pulse adds nothing, so only that span is computed
+        low, high = np.searchsorted(time, [start - EDGE, start + width + EDGE])
+        span = time[low:high]
+        wave[low:high] += ramp_edge(span, start, 0, level) - ramp_edge(span, start + width, 0, level)
     return wave
 
 
