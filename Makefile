@@ -99,9 +99,10 @@ crossings: all
 powerup: all
 	$(PYTHON) -m pjmeas.crossings --powerup doc/powerup.md
 
-# transfer bench with IREF at 9.5 and 10.5 uA at the four corners, outside CI; results in doc/
+# transfer bench at both ends of VREF/IREF at the four corners, outside CI; results in doc/
+REFERENCE_JOBS ?= 2
 reference: all
-	$(PYTHON) -m pjmeas.reference doc/reference.md
+	$(PYTHON) -m pjmeas.reference doc/reference.md --jobs $(REFERENCE_JOBS)
 
 # doc/transfer.png, doc/tone.png and doc/tone_spectrum.png are generated from the last sign-off run
 plots:

@@ -6,8 +6,8 @@
 * defaults for runs by hand; the sign-off tool sets both
 .param vdd=1.2 vddd=1.2
 
-* nominal reference; the recorded range runs set it with --at iref=
-.param iref=10u
+* nominal reference and threshold; the recorded range runs set them with --at
+.param iref=10u vref=0.4
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -15,20 +15,12 @@ vvddd vddd 0 {vddd}
 
 * reference current and threshold
 iiref iref 0 {iref}
-vvref vref_source 0 0.4
+vvref vref_source 0 {vref}
 rvref vref_source vref 1k
 cvref vref 0 2p
 
-* slot clock from 50 ohm, reset released between clock edges
-vclk clk_source 0 pulse(0 {vddd} 0 50p 50p 1.2n 2.5n)
-rclk clk_source clk 50
-
-* The bridge into the logic sees a crossing of CLK only at a time point, and an
-* edge spanned by one long step moved CLR, so the release, by up to 11 ps. This
-* source only puts time points close either side of half the supply on every
-* CLK edge, not symmetric about it, since a point exactly on it reads unknown.
-vclk_points clk_points 0 pulse(0 1 23.7p 2.4p 2.4p 1.2476n 2.5n)
-rclk_points clk_points 0 1k
+* slot clock, reset released between clock edges
+.include clock.sp
 vrst rst_n 0 pwl(0 0 5.6n 0 5.65n {vddd})
 
 xdut vdda 0 vddd 0 iref vref clk rst_n sync clkout poise_jitter
