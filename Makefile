@@ -13,7 +13,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN    := pj_ramp pj_steer pj_comp
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layouts test pytest check signoff run plots crossings powerup reference clean
+.PHONY: all netlists layouts test pytest check signoff run plots crossings powerup reference supplystep clean
 all: netlists layouts cosim rtl-images flow
 
 # ------------------------------------------------------------------------------
@@ -103,6 +103,11 @@ powerup: all
 REFERENCE_JOBS ?= 2
 reference: all
 	$(PYTHON) -m pjmeas.reference doc/reference.md --jobs $(REFERENCE_JOBS)
+
+# VDDA stepped by 24 mV with 0, 0.5 and 2 pF on the IREF pin at the four corners, outside CI; results in doc/
+SUPPLYSTEP_JOBS ?= 2
+supplystep: netlists layouts cosim
+	$(PYTHON) -m pjmeas.supplystep --record doc/supplystep.md --jobs $(SUPPLYSTEP_JOBS)
 
 # doc/transfer.png, doc/tone.png and doc/tone_spectrum.png are generated from the last sign-off run
 plots:

@@ -39,6 +39,9 @@ MC_PATTERNS = (0b0000, 0b1111)
 POWERUP_PERIODS = 40
 POWERUP_RECORD_PERIODS = 90
 
+# the supply-step record after settling, with both steps of VDDA inside it
+SUPPLY_STEP_PERIODS = 160
+
 TONE_PERIODS = 64
 TONE_AMPLITUDE = 0.8
 
@@ -63,7 +66,8 @@ def doubled(patterns):
 
 
 def words(bench):
-    """List of (mode, word) per period for the bench: transfer, sine, mc, powerup, powerup_record or model.
+    """List of (mode, word) per period for the bench: transfer, sine, mc, powerup, powerup_record, supplystep
+    or model.
     Settling comes first."""
     settling = [(PATTERN, SETTLING_PATTERN)] * SETTLING
     if bench == "transfer":
@@ -87,12 +91,15 @@ def words(bench):
         return [(PATTERN, SETTLING_PATTERN)] * (POWERUP_PERIODS + 1)
     elif bench == "powerup_record":
         return [(PATTERN, SETTLING_PATTERN)] * (POWERUP_RECORD_PERIODS + 1)
+    elif bench == "supplystep":
+        body = [(PATTERN, SETTLING_PATTERN)] * SUPPLY_STEP_PERIODS
+        trailing = [(PATTERN, SETTLING_PATTERN)]
     else:
         raise ValueError(f"no word sequence for bench {bench!r}")
     return settling + body + trailing
 
 
-BENCHES = ("transfer", "sine", "mc", "powerup", "powerup_record", "model")
+BENCHES = ("transfer", "sine", "mc", "powerup", "powerup_record", "supplystep", "model")
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-COSIM_BENCHES := transfer sine mc powerup powerup_record model
+COSIM_BENCHES := transfer sine mc powerup powerup_record supplystep model
 COSIM_VVP     := $(COSIM_BENCHES:%=build/cosim/%.vvp)
 RTL_SOURCES   := rtl/pj_mod.sv
 RTL_MODEL     := model/pj_mod_model.sv

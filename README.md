@@ -140,6 +140,7 @@ The runs kept outside CI, whose results are committed in `doc/`, are run by:
 make crossings
 make powerup
 make reference
+make supplystep
 ```
 
 The modulator alone goes through the kit's stock OpenROAD flow, with its reports in

@@ -57,6 +57,7 @@ The failures are listed in the table below, oldest first.
 | 46 | From zero supplies with IREF at 9.5 µA, periods 9 to 12 after RST_N's release give no edge at tt, ss_cold and ss_hot | VBP is decoupled to VDDA (5.4 pF), so it rises with the supply and the mirror starts off. The sink alone pulls VBP down by about 0.5 V, about 300 ns, before I_DC can carry RAMP to VREF within a period | Open, listed in `signoff/pending` (powerup_edges attempts below). A start-up path that pulls VBP down while the bias is off is the next step |
 | 47 | The two-microsecond power-up record failed at ss_cold on 0.07 ps of scatter | It judged settling on the output edge, which carries the simulator's scatter through the decision | It judges RAMP's crossing, as the other benches do; it settles at 1302.5 ns with no missing edge at ss_cold, so failure 35 no longer occurs |
 | 48 | The steered cell's block bench biased its cell with a VBC up to 35 mV off the core's at ss_cold | The bench built the bias from kit devices as a copy of the old mirror, which did not follow the raised IREF pin and the replica cascode chain | The bench takes its bias from pj_mirror's netlist on the cascoded IREF sink, with pj_steer still extracted. Until pj_mirror is drawn the row is judged on the schematic (failure 27) |
+| 49 | The supply-step record with 2 pF on the IREF pin failed at tt, since RAMP's crossing still moved 0.073 ps a period 1 µs after the step up | The pin's capacitance leaves a slow tail in the bias's return, falling about 4% a period | Each supply level is held for 1.5 µs |
 
 ## 2 Attempts at missed limits
 
