@@ -1,7 +1,11 @@
 // -----------------------------------------------------------------------------
 // pj_mod_cosim.sv: pj_mod with its bench words for d_cosim
 // -----------------------------------------------------------------------------
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
+
+// Icarus runs at the finest precision of its modules. At 1 ps the times that
+// d_cosim passes in and out were rounded, which moved STEER's edges by 0.26 ps
+// from period to period and RAMP's crossing by up to 0.04 ps.
 
 // Port order matters: d_cosim maps its input vector onto CLK, RST_N and its
 // output vector onto STEER, CLR, SYNC in the order declared here.

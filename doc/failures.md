@@ -56,6 +56,7 @@ The failures are listed in the table below, oldest first.
 | 45 | The power-up bench's first sink drew 10.26 µA at ff_hot against 9.5 µA | Its devices sat in weak inversion and the reference cascode went into triode at the hot corners | Sink devices 6u/6u in strong inversion with 20u/1u cascodes, within 0.4% of 9.5 µA from 0.4 V at the pin; the bench fails any run whose sink is more than 2% off |
 | 46 | From zero supplies with IREF at 9.5 µA, periods 9 to 12 after RST_N's release give no edge at tt, ss_cold and ss_hot | VBP is decoupled to VDDA (5.4 pF), so it rises with the supply and the mirror starts off. The sink alone pulls VBP down by about 0.5 V, about 300 ns, before I_DC can carry RAMP to VREF within a period | Open, listed in `signoff/pending` (powerup_edges attempts below). A start-up path that pulls VBP down while the bias is off is the next step |
 | 47 | The two-microsecond power-up record failed at ss_cold on 0.07 ps of scatter | It judged settling on the output edge, which carries the simulator's scatter through the decision | It judges RAMP's crossing, as the other benches do; it settles at 1302.5 ns with no missing edge at ss_cold, so failure 35 no longer occurs |
+| 48 | RAMP's crossing moved by up to 0.04 ps from one settling period to the next, in the same periods at every corner, so a shorter settling could fail the 0.05 ps check on the simulator alone | The cosimulation wrapper ran Icarus at 1 ps precision, so the times that d_cosim passed in and out were rounded, and in some periods the solver skipped the CLK point source's later breakpoint. STEER's edges then left 27.42 or 27.68 ps after CLK's crossing, and each run of the steered unit carried up to 0.5 aC more or less | The wrapper runs at 1 fs, and the later breakpoint is 0.3 ps after the crossing, where the solver's step lands in those periods too. Every STEER and CLR edge leaves 27.30 ps after CLK (transfer deck at ss_hot, 560 ns). While the bias still drifts, the solver's own steps through the buffered edges move the crossing by up to about 0.015 ps |
 
 ## 2 Attempts at missed limits
 
