@@ -228,6 +228,11 @@ device nbias nmos 1   2    5 0     $yD
 device invn  nmos 2   0.13 1 14.3 $yD
 device invn2 nmos 2   0.13 1 [expr {[get invn right] + 1.0}] $yD
 
+# second halves of MB3 and MB4, right of the inverter; MB3B sits 0.5 um low so
+# that its gate row meets nbias's own
+device mb3b  nmos 2   2    2 19.3  [expr {$yD - 0.5}]
+device mb4b  pmos 2   0.5  4 19.6  $yC
+
 # ------------------------------------------------------------------------------
 # Input pair: ABBAABBA drains between shared tail stripes, dummies at the ends
 # ------------------------------------------------------------------------------
@@ -339,6 +344,19 @@ foreach name {invn invn2} {
 strap invn invn2
 
 # ------------------------------------------------------------------------------
+# MB3B and MB4B
+# ------------------------------------------------------------------------------
+stripes mb3b {VSSA tbias VSSA} {tbias 0.205 VSSA -0.205} 0.2
+gates mb3b top {nbias nbias}
+bridge mb3b 0
+bridge mb3b 2
+strap invn2 mb3b
+stripes mb4b {VDDA tbias VDDA tbias VDDA} {VDDA 0.72 tbias -0.72} 0.27
+gates mb4b top {tbias tbias tbias tbias}
+bridge mb4b 0
+bridge mb4b 4
+
+# ------------------------------------------------------------------------------
 # Source resistor RB1
 # ------------------------------------------------------------------------------
 # 16 segments with 15 bends. Magic extracts each segment 0.63 um shorter than
@@ -377,6 +395,9 @@ wire3 INN   -1.5 [fx pair 3] [pady pair bottom]
 wire3 VSSA  -1.5 14.0 -0.35 0.5
 
 wire3 nbias [fx nbias 4] 12.0 [pady nbias top]
+wire3 nbias 12.0 [fx mb3b 0] [pady nbias top] 0.2
+wire3 tbias 18.7 [sx mb4b 0] [expr {$yC - 0.72}] 0.27
+wire3 VDDA  17.8 [sx mb4b 0] [expr {$yC + 0.72}] 0.27
 wire3 VBP   [fx bsrc 0]  12.9 [pady bsrc top]
 wire3 amp   [fx invp 0]  16.5 [pady invp top]
 wire3 amp   [fx invn 0] [fx invn2 0] [pady invn top]
@@ -398,6 +419,7 @@ riser amp         16.2  [expr {$yD - 1}] [expr {$yB + 2}]
 riser OUT         16.9  -0.8 [expr {$yC + 1}] 1
 riser VDDA        17.5  [expr {$yC - 1}] [expr {$yE}]
 riser tbias       18.4  [expr {$yC - 1}] [expr {$yE - 5}]
+riser tbias  [sx mb4b 2]  [expr {$yD - 1}] [expr {$yC + 2}]
 riser VDDA    $rbRight   0.9 [expr {$yA + 1}]
 
 # ------------------------------------------------------------------------------

@@ -41,13 +41,13 @@ C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=tbias}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=VSSA}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=VSSA}
-T {4 uA to tail diode} 910 40 0 0 0.2 0.2 {}
+T {4 uA to tail diode, with MB3B} 910 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MB4 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=VDDA}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=tbias}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=tbias}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VDDA}
-T {tail diode, weak inversion, 4 fingers} 1330 40 0 0 0.2 0.2 {}
+T {tail diode, weak inversion, 4 fingers, with MB4B} 1330 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MD1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=tbias}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 440 230 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 400 260 0 0 {name=l22 lab=tbias}
 C {lab_pin.sym} 440 290 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 440 260 0 1 {name=l24 lab=VDDA}
-T {24x MB4, 96 uA: more gm per unit of copy noise, wide for a low saturation voltage} 490 300 0 0 0.2 0.2 {}
+T {12x MB4 with MB4B, 96 uA: more gm per unit of copy noise, wide for a low saturation voltage} 490 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 260 0 0 {name=M1 l=0.25u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 230 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 820 260 0 0 {name=l26 lab=INP}
@@ -126,6 +126,18 @@ C {lab_pin.sym} 1240 780 0 0 {name=l62 lab=amp}
 C {lab_pin.sym} 1280 810 0 1 {name=l63 lab=OUT}
 C {lab_pin.sym} 1280 780 0 1 {name=l64 lab=VDDA}
 T {half of M9} 1330 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1040 0 0 {name=MB3B l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1010 0 1 {name=l100 lab=tbias}
+C {lab_pin.sym} 820 1040 0 0 {name=l101 lab=nbias}
+C {lab_pin.sym} 860 1070 0 1 {name=l102 lab=VSSA}
+C {lab_pin.sym} 860 1040 0 1 {name=l103 lab=VSSA}
+T {second 4 uA: 8 uA in all} 910 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1040 0 0 {name=MB4B l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1010 0 1 {name=l104 lab=VDDA}
+C {lab_pin.sym} 1240 1040 0 0 {name=l105 lab=tbias}
+C {lab_pin.sym} 1280 1070 0 1 {name=l106 lab=tbias}
+C {lab_pin.sym} 1280 1040 0 1 {name=l107 lab=VDDA}
+T {second half of the tail diode, drawn beside the inverter} 1330 1080 0 0 0.2 0.2 {}
 T {Both halves of the pair see diode loads, so no node ahead of amp can saturate. After RAMP is reset the whole tail} -200 1600 0 0 0.25 0.25 {}
 T {current reaches amp through M6 to M8 at once, and OUT falls 0.5 to 0.9 ns after RST rises.} -200 1660 0 0 0.25 0.25 {}
 T {Keep M3 and M4 wide. A higher diode voltage puts M1 in triode while RAMP is low, and the extra input charge} -200 1720 0 0 0.25 0.25 {}
