@@ -24,9 +24,10 @@ TRANSFER_PATTERNS = [
     0b1000, 0b0111, 0b0011, 0b1100, 0b0101, 0b1010, 0b0110, 0b1001,
 ]
 
-# The bias behind VBP's filter settles over about 6 periods, longer at ss_hot. Every bench
-# settles on a count-2 pattern, the mean count of the tone and of the pattern sweep.
-SETTLING = 40
+# From the operating point the cascode bias and, through the reference cascode, VBP take
+# about 25 periods to bring RAMP's crossing within 0.02 ps a period. Every bench settles on a
+# count-2 pattern, the mean count of the tone and of the pattern sweep.
+SETTLING = 28
 SETTLING_PATTERN = 0b0101
 
 # one period of the predecessor, then the pattern whose memory is measured

@@ -120,7 +120,7 @@ alone, simulated from its extracted layout, as given in the table below from the
 ## 5 Transfer and injected tone
 
 The transfer curve at every corner, from the transfer bench of the same run, is shown below.
-Each pattern is measured on the second of two equal periods after 40 settling periods.
+Each pattern is measured on the second of two equal periods after 28 settling periods.
 
 ![Transfer](transfer.png)
 

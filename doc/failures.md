@@ -57,6 +57,7 @@ The failures are listed in the table below, oldest first.
 | 46 | From zero supplies with IREF at 9.5 µA, periods 9 to 12 after RST_N's release give no edge at tt, ss_cold and ss_hot | VBP is decoupled to VDDA (5.4 pF), so it rises with the supply and the mirror starts off. The sink alone pulls VBP down by about 0.5 V, about 300 ns, before I_DC can carry RAMP to VREF within a period | Open, listed in `signoff/pending` (powerup_edges attempts below). A start-up path that pulls VBP down while the bias is off is the next step |
 | 47 | The two-microsecond power-up record failed at ss_cold on 0.07 ps of scatter | It judged settling on the output edge, which carries the simulator's scatter through the decision | It judges RAMP's crossing, as the other benches do; it settles at 1302.5 ns with no missing edge at ss_cold, so failure 35 no longer occurs |
 | 48 | RAMP's crossing moved by up to 0.04 ps from one settling period to the next, in the same periods at every corner, so a shorter settling could fail the 0.05 ps check on the simulator alone | The cosimulation wrapper ran Icarus at 1 ps precision, so the times that d_cosim passed in and out were rounded, and in some periods the solver skipped the CLK point source's later breakpoint. STEER's edges then left 27.42 or 27.68 ps after CLK's crossing, and each run of the steered unit carried up to 0.5 aC more or less | The wrapper runs at 1 fs, and the later breakpoint is 0.3 ps after the crossing, where the solver's step lands in those periods too. Every STEER and CLR edge leaves 27.30 ps after CLK (transfer deck at ss_hot, 560 ns). While the bias still drifts, the solver's own steps through the buffered edges move the crossing by up to about 0.015 ps |
+| 49 | Every whole-circuit bench needed 40 settling periods, about half of CI's time | The benches start from the operating point with RAMP in reset, away from the bias nodes' periodic waveforms. cascode_bias swings 17 mV a period through M4's gate as RAMP resets and rises, and its chain settles in about 58 ns; the reference cascode M2 carries it into VBP, whose 180 ns filter adds a slow tail. tbias is kicked 2.8 mV a period by MT's drain and settles in about 105 ns, and moves the crossing by about 4 ps per mV through the input pair's charge on RAMP. Neither moves I_AC (transfer deck at ss_hot with RAMP's current split by block, and each node held in turn by an ideal source) | The tail diode's current is doubled (MB3B and MB4B, 8 µA, tail still 96 µA), so tbias settles twice as fast, and the benches settle 28 periods: the crossing then moves by at most 0.017 ps between the last two (settling trials in section 3). The cascode chain sets the rest and is recorded there for the mirror |
 
 ## 2 Attempts at missed limits
 
@@ -147,3 +148,28 @@ ss_cold limits how far this can go, because the comparator must recover and RAMP
 before the next release. Between 40 fF and 78 fF on `amp` the reset at ss_cold falls from
 1.56 to 1.15 ns, and the memory rises from 1.6 to 9.7 ps, so the comparator keeps 40 fF and
 the jitter row stays open.
+
+## 3 Settling trials
+
+From its operating point the transfer deck at ss_hot moves RAMP's crossing by 7.4 ps in the
+first period and 1.6 ps in the second. Split by block, the I_DC leg's share falls by about a
+third each period (cascode_bias through M4), then turns into a slow tail of the other sign that
+peaks at 0.09 ps a period near the 14th period and falls by about 13% a period (VBP through M2).
+The comparator's share, through its input charge on RAMP, starts at 0.72 ps and falls by about
+18% a period (tbias). The steered cell's share is only the simulator's scatter. Holding tbias at
+its operating point from an ideal source removes the comparator's share and cuts the memory from
+1.55 to 1.37 ps. Holding cascode_bias removes both parts of the I_DC leg's share, cuts the memory
+to 0.75 ps and the reset residual from 8.2 to 3.0 µV. The trials are listed in the table below,
+each with its step (the change of the crossing between the last two settling periods, which the
+benches hold within 0.05 ps), memory and jitter at ss_hot unless a corner is named.
+
+| Trial | Design | Settling | Step | Memory | Jitter | Run |
+|---|---|---|---|---|---|---|
+| 1 | As landed | 40 | 0.0035 ps (ss_hot), 0.0014 to 0.0017 ps elsewhere | 1.55 ps | 14.44 ps | `signoff sim ... transfer`, `... noise`, extracted |
+| 2 | As landed | 24 to 33 | up to 0.040 ps from the scatter of failure 48 alone, in the same periods at every corner | | | transfer deck rerun by hand at four corners, extracted |
+| 3 | As landed, rig of failure 48 | 28 | 0.026 ps (ss_hot), 0.020 ps (ss_cold), 0.015 ps (tt), 0.017 ps (ff_hot); 0.013 ps at ss_hot after 33 | 1.47 ps | | transfer deck rerun by hand at four corners, extracted |
+| 4 | Tail diode current doubled (trial netlist) | 28 | 0.017 ps (ss_hot), 0.016 ps (ss_cold) | 1.52 ps, 1.34 ps at ss_cold | 14.46 ps | transfer and noise decks rerun by hand, extracted |
+| 5 | Tail diode current quadrupled (trial netlist), old rig | 28 | the comparator's share is gone after 10 periods, the I_DC leg's tail is unchanged | 1.68 ps | 14.50 ps | transfer and noise decks rerun by hand, extracted |
+| 6 | Mirror's replica chain at four times the current, resistors a quarter (trial netlist), old rig | 28 | the comparator's share is left: 0.12 ps after 15, 0.078 ps after 20, 0.022 ps after 25 | 1.35 ps | 14.44 ps | transfer and noise decks rerun by hand, extracted |
+| 7 | Trials 5 and 6 together, old rig | 13 | below 0.01 ps of drift from the 13th period, plus the scatter of failure 48 | 1.39 ps | | transfer deck rerun by hand, extracted |
+| 8 | Tail diode current doubled, drawn (MB3B, MB4B), rig of failure 48 | 28 | 0.0104 ps (tt), 0.0169 ps (ss_cold), 0.0169 ps (ss_hot), 0.0107 ps (ff_hot); -0.0082 to 0.0049 ps over three mismatch samples at each slow corner | 0.36, 1.26, 1.58 and 0.30 ps | 9.50 to 14.59 ps | `signoff sim ... transfer`, `... noise`, `... mc --samples 3`, extracted. Adopted |
