@@ -59,6 +59,8 @@ The failures are listed in the table below, oldest first.
 | 48 | A first start-up that pulled only VBP down still left VBP falling for about 40 ns after its release at ss_cold, to 57 mV against a settled 447 mV | cascode_bias, made by the replica chain from a copy of VBP, was still at 0.72 V at release, so the reference cascode M2 was nearly off and the sink kept discharging VBP | The start-up pulls the chain's bottom down beside VBP (MS3), so the reference cascode conducts as soon as the latch lets go (scratch runs of the power-up deck, drawn blocks extracted) |
 | 49 | The steered cell's block bench biased its cell with a VBC up to 35 mV off the core's at ss_cold | The bench built the bias from kit devices as a copy of the old mirror, which did not follow the raised IREF pin and the replica cascode chain | The bench takes its bias from pj_mirror's netlist on the cascoded IREF sink, with pj_steer still extracted. Until pj_mirror is drawn the row is judged on the schematic (failure 27) |
 | 50 | The supply-step record with 2 pF on the IREF pin failed at tt, since RAMP's crossing still moved 0.073 ps a period 1 µs after the step up | The pin's capacitance leaves a slow tail in the bias's return, falling about 4% a period | Each supply level is held for 1.5 µs |
+| 51 | RAMP's crossing moved by up to 0.04 ps from one settling period to the next, in the same periods at every corner, so a shorter settling could fail the 0.05 ps check on the simulator alone | The cosimulation wrapper ran Icarus at 1 ps precision, so the times that d_cosim passed in and out were rounded, and in some periods the solver skipped the CLK point source's later breakpoint. STEER's edges then left 27.42 or 27.68 ps after CLK's crossing, and each run of the steered unit carried up to 0.5 aC more or less | The wrapper runs at 1 fs, and the later breakpoint is 0.3 ps after the crossing, where the solver's step lands in those periods too. Every STEER and CLR edge leaves 27.30 ps after CLK (transfer deck at ss_hot, 560 ns). While the bias still drifts, the solver's own steps through the buffered edges move the crossing by up to about 0.015 ps |
+| 52 | Every whole-circuit bench needed 40 settling periods, about half of CI's time | The benches start from the operating point with RAMP in reset, away from the bias nodes' periodic waveforms. cascode_bias swings 17 mV a period through M4's gate as RAMP resets and rises, and its chain settles in about 58 ns; the reference cascode M2 carries it into VBP, whose 180 ns filter adds a slow tail. tbias is kicked 2.8 mV a period by MT's drain and settles in about 105 ns, and moves the crossing by about 4 ps per mV through the input pair's charge on RAMP. Neither moves I_AC (transfer deck at ss_hot with RAMP's current split by block, and each node held in turn by an ideal source) | The tail diode's current is doubled (MB3B and MB4B, 8 µA, tail still 96 µA), so tbias settles twice as fast, and the benches settle 28 periods: the crossing then moves by at most 0.017 ps between the last two (settling trials in section 3). The cascode chain sets the rest and is recorded there for the mirror |
 
 ## 2 Attempts at missed limits
 
@@ -150,3 +152,28 @@ ss_cold limits how far this can go, because the comparator must recover and RAMP
 before the next release. Between 40 fF and 78 fF on `amp` the reset at ss_cold falls from
 1.56 to 1.15 ns, and the memory rises from 1.6 to 9.7 ps, so the comparator keeps 40 fF and
 the jitter row stays open.
+
+## 3 Settling trials
+
+From its operating point the transfer deck at ss_hot moves RAMP's crossing by 7.4 ps in the
+first period and 1.6 ps in the second. Split by block, the I_DC leg's share falls by about a
+third each period (cascode_bias through M4), then turns into a slow tail of the other sign that
+peaks at 0.09 ps a period near the 14th period and falls by about 13% a period (VBP through M2).
+The comparator's share, through its input charge on RAMP, starts at 0.72 ps and falls by about
+18% a period (tbias). The steered cell's share is only the simulator's scatter. Holding tbias at
+its operating point from an ideal source removes the comparator's share and cuts the memory from
+1.55 to 1.37 ps. Holding cascode_bias removes both parts of the I_DC leg's share, cuts the memory
+to 0.75 ps and the reset residual from 8.2 to 3.0 µV. The trials are listed in the table below,
+each with its step (the change of the crossing between the last two settling periods, which the
+benches hold within 0.05 ps), memory and jitter at ss_hot unless a corner is named.
+
+| Trial | Design | Settling | Step | Memory | Jitter | Run |
+|---|---|---|---|---|---|---|
+| 1 | As landed | 40 | 0.0035 ps (ss_hot), 0.0014 to 0.0017 ps elsewhere | 1.55 ps | 14.44 ps | `signoff sim ... transfer`, `... noise`, extracted |
+| 2 | As landed | 24 to 33 | up to 0.040 ps from the scatter of failure 51 alone, in the same periods at every corner | | | transfer deck rerun by hand at four corners, extracted |
+| 3 | As landed, rig of failure 51 | 28 | 0.026 ps (ss_hot), 0.020 ps (ss_cold), 0.015 ps (tt), 0.017 ps (ff_hot); 0.013 ps at ss_hot after 33 | 1.47 ps | | transfer deck rerun by hand at four corners, extracted |
+| 4 | Tail diode current doubled (trial netlist) | 28 | 0.017 ps (ss_hot), 0.016 ps (ss_cold) | 1.52 ps, 1.34 ps at ss_cold | 14.46 ps | transfer and noise decks rerun by hand, extracted |
+| 5 | Tail diode current quadrupled (trial netlist), old rig | 28 | the comparator's share is gone after 10 periods, the I_DC leg's tail is unchanged | 1.68 ps | 14.50 ps | transfer and noise decks rerun by hand, extracted |
+| 6 | Mirror's replica chain at four times the current, resistors a quarter (trial netlist), old rig | 28 | the comparator's share is left: 0.12 ps after 15, 0.078 ps after 20, 0.022 ps after 25 | 1.35 ps | 14.44 ps | transfer and noise decks rerun by hand, extracted |
+| 7 | Trials 5 and 6 together, old rig | 13 | below 0.01 ps of drift from the 13th period, plus the scatter of failure 51 | 1.39 ps | | transfer deck rerun by hand, extracted |
+| 8 | Tail diode current doubled, drawn (MB3B, MB4B), rig of failure 51 | 28 | 0.0104 ps (tt), 0.0169 ps (ss_cold), 0.0169 ps (ss_hot), 0.0107 ps (ff_hot); -0.0082 to 0.0049 ps over three mismatch samples at each slow corner | 0.36, 1.26, 1.58 and 0.30 ps | 9.50 to 14.59 ps | `signoff sim ... transfer`, `... noise`, `... mc --samples 3`, extracted. Adopted |
