@@ -9,7 +9,7 @@ poise-jitter sine: 80% tone at 1/64 of the output rate on the whole circuit
 set wr_singlescale
 set wr_vecnames
 save clk sync xdut.clr xdut.steer clkout vref xdut.xcore.ramp xdut.xcore.rst vdda i(vvdda)
-tran 10p 1872n 0 20p
+tran 10p 1712n 0 20p
 let ramp = v(xdut.xcore.ramp)
 let clr = v(xdut.clr)
 let steer = v(xdut.steer)

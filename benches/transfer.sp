@@ -15,7 +15,7 @@ xramp_floor   floor vdda 0 pj_ramp
 set wr_singlescale
 set wr_vecnames
 save clk sync xdut.clr xdut.steer clkout vref floor i(vidc_floor) xdut.xcore.ramp xdut.xcore.rst
-tran 10p 1312n 0 20p
+tran 10p 1152n 0 20p
 let ramp = v(xdut.xcore.ramp)
 let clr = v(xdut.clr)
 let steer = v(xdut.steer)

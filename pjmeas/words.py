@@ -24,10 +24,10 @@ TRANSFER_PATTERNS = [
     0b1000, 0b0111, 0b0011, 0b1100, 0b0101, 0b1010, 0b0110, 0b1001,
 ]
 
-# From the operating point the cascode bias and, through the reference cascode, VBP take
-# about 25 periods to bring RAMP's crossing within 0.02 ps a period. Every bench settles on a
-# count-2 pattern, the mean count of the tone and of the pattern sweep.
-SETTLING = 28
+# From the operating point the cascode chain and the comparator's tail bias bring RAMP's
+# crossing within 0.02 ps a period after about 17 periods at the worst corner. Every bench
+# settles on a count-2 pattern, the mean count of the tone and of the pattern sweep.
+SETTLING = 20
 SETTLING_PATTERN = 0b0101
 
 # one period of the predecessor, then the pattern whose memory is measured

@@ -133,7 +133,7 @@ small drain on RAMP} 480 -130 0 0 0.2 0.2 {}
 T {bias filters} 1000 -660 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1080 -540 0 0 {name=R3
 w=0.5e-6
-l=19e-6
+l=4.75e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -145,7 +145,7 @@ N 1080 -510 1080 -490 {lab=cascode_bias}
 C {lab_pin.sym} 1080 -490 0 1 {name=l26 sig_type=std_logic lab=cascode_bias}
 C {sg13g2_pr/rppd.sym} 1340 -540 0 0 {name=R4
 w=0.5e-6
-l=19e-6
+l=4.75e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -155,7 +155,7 @@ N 1340 -570 1340 -590 {lab=chain_tap}
 C {lab_pin.sym} 1340 -590 0 1 {name=l27 sig_type=std_logic lab=chain_tap}
 N 1340 -510 1340 -490 {lab=VBC}
 C {lab_pin.sym} 1340 -490 0 1 {name=l28 sig_type=std_logic lab=VBC}
-T {10 kohm each: with C2, C3 keep
+T {2.5 kohm each: with C2, C3 keep
 the chain's noise off the cascode gates} 940 -470 0 0 0.2 0.2 {}
 T {decoupling} 1000 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 -240 0 0 {name=C1
@@ -267,7 +267,7 @@ C {lab_pin.sym} 1800 650 0 1 {name=l58 sig_type=std_logic lab=VSSA}
 T {cascode bias} 100 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 180 1140 0 0 {name=R7
 w=1e-6
-l=78.2e-6
+l=19.55e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -277,12 +277,14 @@ N 180 1110 180 1090 {lab=VDDA}
 C {lab_pin.sym} 180 1090 0 1 {name=l103 sig_type=std_logic lab=VDDA}
 N 180 1170 180 1190 {lab=copy_source}
 C {lab_pin.sym} 180 1190 0 1 {name=l104 sig_type=std_logic lab=copy_source}
-T {20.4 kohm: degenerated as the
-reference, 5 uA} 20 1210 0 0 0.2 0.2 {}
+T {5.1 kohm: degenerated as the
+reference, 20 uA. The chain runs at
+20 uA so that it settles in a few
+periods after a kick} 20 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 1320 0 0 {name=M6
 l=1u
-w=10u
-ng=5
+w=40u
+ng=20
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -295,11 +297,11 @@ N 140 1320 110 1320 {lab=VBP}
 C {lab_pin.sym} 110 1320 0 0 {name=l107 sig_type=std_logic lab=VBP}
 N 180 1320 210 1320 {lab=VDDA}
 C {lab_pin.sym} 210 1320 0 1 {name=l108 sig_type=std_logic lab=VDDA}
-T {copy: 5 units of 2u/1u} 20 1390 0 0 0.2 0.2 {}
+T {copy: 20 units of 2u/1u} 20 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1500 0 0 {name=M8
 l=8u
-w=8u
-ng=1
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -312,14 +314,14 @@ N 140 1500 110 1500 {lab=copy_drain}
 C {lab_pin.sym} 110 1500 0 0 {name=l111 sig_type=std_logic lab=copy_drain}
 N 180 1500 210 1500 {lab=VSSA}
 C {lab_pin.sym} 210 1500 0 1 {name=l112 sig_type=std_logic lab=VSSA}
-T {NMOS diode, 8u/8u: Vdsat of
+T {NMOS diode, 4 x 8u/8u: Vdsat of
 0.15 to 0.25 V leaves M10
 saturated at every corner, and
 64 um2 keeps its flicker noise
 off the cascode gates} 20 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 1140 0 0 {name=R8
 w=1e-6
-l=78.2e-6
+l=19.55e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -329,11 +331,11 @@ N 640 1110 640 1090 {lab=VDDA}
 C {lab_pin.sym} 640 1090 0 1 {name=l113 sig_type=std_logic lab=VDDA}
 N 640 1170 640 1190 {lab=replica_source}
 C {lab_pin.sym} 640 1190 0 1 {name=l114 sig_type=std_logic lab=replica_source}
-T {20.4 kohm, as R7} 480 1210 0 0 0.2 0.2 {}
+T {5.1 kohm, as R7} 480 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1320 0 0 {name=M9
 l=1u
-w=10u
-ng=5
+w=40u
+ng=20
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -346,13 +348,13 @@ N 600 1320 570 1320 {lab=replica}
 C {lab_pin.sym} 570 1320 0 0 {name=l117 sig_type=std_logic lab=replica}
 N 640 1320 670 1320 {lab=VDDA}
 C {lab_pin.sym} 670 1320 0 1 {name=l118 sig_type=std_logic lab=VDDA}
-T {replica diode: 5 units of 2u/1u
+T {replica diode: 20 units of 2u/1u
 at the reference's density, so
 it sits at VBP and follows the
 supply and the corner} 480 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 1520 0 0 {name=R1
 w=0.5e-6
-l=59e-6
+l=14.75e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -362,11 +364,11 @@ N 640 1490 640 1470 {lab=replica}
 C {lab_pin.sym} 640 1470 0 1 {name=l119 sig_type=std_logic lab=replica}
 N 640 1550 640 1570 {lab=chain_tap}
 C {lab_pin.sym} 640 1570 0 1 {name=l120 sig_type=std_logic lab=chain_tap}
-T {30 kohm: VBC 0.15 V below VBP
+T {7.7 kohm: VBC 0.15 V below VBP
 for the steered cascode} 480 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 1720 0 0 {name=R2
 w=0.5e-6
-l=36e-6
+l=9e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -376,13 +378,13 @@ N 640 1690 640 1670 {lab=chain_tap}
 C {lab_pin.sym} 640 1670 0 1 {name=l121 sig_type=std_logic lab=chain_tap}
 N 640 1750 640 1770 {lab=chain_bottom}
 C {lab_pin.sym} 640 1770 0 1 {name=l122 sig_type=std_logic lab=chain_bottom}
-T {18.5 kohm: cascode_bias another
+T {4.7 kohm: cascode_bias another
 0.09 V down, so M1 and M3 keep
 margin in saturation} 480 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1900 0 0 {name=M10
 l=8u
-w=8u
-ng=1
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -395,7 +397,7 @@ N 600 1900 570 1900 {lab=copy_drain}
 C {lab_pin.sym} 570 1900 0 0 {name=l125 sig_type=std_logic lab=copy_drain}
 N 640 1900 670 1900 {lab=VSSA}
 C {lab_pin.sym} 670 1900 0 1 {name=l126 sig_type=std_logic lab=VSSA}
-T {sink: copy of M8, 5 uA; VBP
+T {sink: copy of M8, 20 uA; VBP
 carries none of this noise} 480 1970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
 N 1000 1170 1000 1150 {lab=copy_source}
@@ -477,8 +479,8 @@ N 540 2260 510 2260 {lab=copy_drain}
 C {lab_pin.sym} 510 2260 0 0 {name=l309 sig_type=std_logic lab=copy_drain}
 N 580 2260 610 2260 {lab=VSSA}
 C {lab_pin.sym} 610 2260 0 1 {name=l310 sig_type=std_logic lab=VSSA}
-T {senses the copy: M8 at a
-quarter of its gate area} 480 2330 0 0 0.2 0.2 {}
+T {senses the copy: a quarter
+of M8's current at one gate} 480 2330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 2440 0 0 {name=MS4
 l=2u
 w=0.5u
@@ -552,7 +554,7 @@ held; L = 1 um keeps its
 leakage off VBP when off} 1280 2330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2440 0 0 {name=MS3
 l=1u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos

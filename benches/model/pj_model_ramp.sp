@@ -47,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk sync clr steer clkout vref ramp rst set i(vidc) i(vsteer)
-tran 10p 1235n 0 20p
+tran 10p 1075n 0 20p
 let idc = i(vidc)
 let comp = v(set)
 let isteer = i(vsteer)

@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk sync xdut.clr xdut.steer clkout vref xdut.xcore.ramp
-tran 10p 1472n 0 20p
+tran 10p 1312n 0 20p
 let ramp = v(xdut.xcore.ramp)
 let clr = v(xdut.clr)
 let steer = v(xdut.steer)

@@ -60,7 +60,7 @@ The failures are listed in the table below, oldest first.
 | 49 | The steered cell's block bench biased its cell with a VBC up to 35 mV off the core's at ss_cold | The bench built the bias from kit devices as a copy of the old mirror, which did not follow the raised IREF pin and the replica cascode chain | The bench takes its bias from pj_mirror's netlist on the cascoded IREF sink, with pj_steer still extracted. Until pj_mirror is drawn the row is judged on the schematic (failure 27) |
 | 50 | The supply-step record with 2 pF on the IREF pin failed at tt, since RAMP's crossing still moved 0.073 ps a period 1 µs after the step up | The pin's capacitance leaves a slow tail in the bias's return, falling about 4% a period | Each supply level is held for 1.5 µs |
 | 51 | RAMP's crossing moved by up to 0.04 ps from one settling period to the next, in the same periods at every corner, so a shorter settling could fail the 0.05 ps check on the simulator alone | The cosimulation wrapper ran Icarus at 1 ps precision, so the times that d_cosim passed in and out were rounded, and in some periods the solver skipped the CLK point source's later breakpoint. STEER's edges then left 27.42 or 27.68 ps after CLK's crossing, and each run of the steered unit carried up to 0.5 aC more or less | The wrapper runs at 1 fs, and the later breakpoint is 0.3 ps after the crossing, where the solver's step lands in those periods too. Every STEER and CLR edge leaves 27.30 ps after CLK (transfer deck at ss_hot, 560 ns). While the bias still drifts, the solver's own steps through the buffered edges move the crossing by up to about 0.015 ps |
-| 52 | Every whole-circuit bench needed 40 settling periods, about half of CI's time | The benches start from the operating point with RAMP in reset, away from the bias nodes' periodic waveforms. cascode_bias swings 17 mV a period through M4's gate as RAMP resets and rises, and its chain settles in about 58 ns; the reference cascode M2 carries it into VBP, whose 180 ns filter adds a slow tail. tbias is kicked 2.8 mV a period by MT's drain and settles in about 105 ns, and moves the crossing by about 4 ps per mV through the input pair's charge on RAMP. Neither moves I_AC (transfer deck at ss_hot with RAMP's current split by block, and each node held in turn by an ideal source) | The tail diode's current is doubled (MB3B and MB4B, 8 µA, tail still 96 µA), so tbias settles twice as fast, and the benches settle 28 periods: the crossing then moves by at most 0.017 ps between the last two (settling trials in section 3). The cascode chain sets the rest and is recorded there for the mirror |
+| 52 | Every whole-circuit bench needed 40 settling periods, about half of CI's time | The benches start from the operating point with RAMP in reset, away from the bias nodes' periodic waveforms. cascode_bias swings 17 mV a period through M4's gate as RAMP resets and rises, and its chain settles in about 58 ns; the reference cascode M2 carries it into VBP, whose 180 ns filter adds a slow tail. tbias is kicked 2.8 mV a period by MT's drain and settles in about 105 ns, and moves the crossing by about 4 ps per mV through the input pair's charge on RAMP. Neither moves I_AC (transfer deck at ss_hot with RAMP's current split by block, and each node held in turn by an ideal source) | The tail diode's current is doubled (MB3B and MB4B, 8 µA, tail still 96 µA), so tbias settles twice as fast, and the mirror's copy, replica and chain run at 20 µA with a quarter of the resistance, so the cascode chain settles in a few periods. The benches settle 20 periods, and the crossing then moves by at most about 0.02 ps between the last two (settling trials in section 3) |
 
 ## 2 Attempts at missed limits
 
@@ -177,3 +177,4 @@ benches hold within 0.05 ps), memory and jitter at ss_hot unless a corner is nam
 | 6 | Mirror's replica chain at four times the current, resistors a quarter (trial netlist), old rig | 28 | the comparator's share is left: 0.12 ps after 15, 0.078 ps after 20, 0.022 ps after 25 | 1.35 ps | 14.44 ps | transfer and noise decks rerun by hand, extracted |
 | 7 | Trials 5 and 6 together, old rig | 13 | below 0.01 ps of drift from the 13th period, plus the scatter of failure 51 | 1.39 ps | | transfer deck rerun by hand, extracted |
 | 8 | Tail diode current doubled, drawn (MB3B, MB4B), rig of failure 51 | 28 | 0.0104 ps (tt), 0.0169 ps (ss_cold), 0.0169 ps (ss_hot), 0.0107 ps (ff_hot); -0.0082 to 0.0049 ps over three mismatch samples at each slow corner | 0.36, 1.26, 1.58 and 0.30 ps | 9.50 to 14.59 ps | `signoff sim ... transfer`, `... noise`, `... mc --samples 3`, extracted. Adopted |
+| 9 | Trial 8 with the mirror's copy, replica and chain at 20 µA (M6, M9 20 units, M8, M10 four 8u/8u, R1 to R4, R7, R8 at a quarter) | 20 | steps of the crossing from the 17th period on within 0.017 ps at every corner (transfer run with 28 periods); with 20 periods 0.0015 ps (ss_cold) and 0.020 ps (ss_hot) | 1.16 (ss_cold) and 1.30 ps (ss_hot) | 14.57 ps at ss_hot | `signoff sim ... transfer`, `... noise`, extracted. Adopted |
