@@ -5,6 +5,14 @@ poise-jitter mc: patterns 0000 and 1111 on one mismatch sample
 .include whole.sp
 .model pj_mod_cosim d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/mc.vvp"]
 
+* The bridges out of the logic ramp for 50 ps from 2.3 ps after each CLK
+* crossing. With this bench's 100 ps steps the solver stepped over a corner of
+* such a ramp in some periods, which moved the steered charge and RAMP's crossing
+* by up to 0.05 ps a period, so this source puts a time point on both corners of
+* every ramp. The other benches take 20 ps steps and wander by about 0.01 ps.
+vsteer_points steer_points 0 pulse(0 1 27.3p 50p 50p 1.2p 2.5n)
+rsteer_points steer_points 0 1k
+
 .control
 set wr_singlescale
 set wr_vecnames

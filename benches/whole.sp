@@ -32,14 +32,6 @@ rclk clk_source clk 50
 * at the same time after CLK in every period.
 vclk_points clk_points 0 pulse(0 1 23.7p 1.6p 1.6p 1.2484n 2.5n)
 rclk_points clk_points 0 1k
-
-* The bridges out of the logic ramp for 50 ps from 2.3 ps after each CLK
-* crossing. A long step over a corner of such a ramp moved the steered charge,
-* so RAMP's crossing wandered by up to 0.05 ps a period with the mismatch
-* bench's 100 ps steps. This source puts a time point on both corners of
-* every ramp.
-vsteer_points steer_points 0 pulse(0 1 27.3p 50p 50p 1.2p 2.5n)
-rsteer_points steer_points 0 1k
 vrst rst_n 0 pwl(0 0 5.6n 0 5.65n {vddd})
 
 xdut vdda 0 vddd 0 iref vref clk rst_n sync clkout poise_jitter

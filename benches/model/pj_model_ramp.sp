@@ -21,8 +21,6 @@ vclk clk_source 0 pulse(0 {vddd} 0 50p 50p 1.2n 2.5n)
 rclk clk_source clk 50
 vclk_points clk_points 0 pulse(0 1 23.7p 1.6p 1.6p 1.2484n 2.5n)
 rclk_points clk_points 0 1k
-vsteer_points steer_points 0 pulse(0 1 27.3p 50p 50p 1.2p 2.5n)
-rsteer_points steer_points 0 1k
 vrst rst_n 0 pwl(0 0 5.6n 0 5.65n {vddd})
 xlogic vddd 0 clk rst_n steer clr sync pj_logic
 
