@@ -57,17 +57,21 @@ test: pytest rtl-test
 # The configurations run side by side, each into its own log. The drawn blocks' own
 # configurations are short and take one core each. The whole circuit takes half again the
 # machine's cores: its faults run last, each with a third of them, and the four model reruns
-# of dump_switch_short then start together instead of in two rounds.
+# of dump_switch_short then start together instead of in two rounds. The whole circuit waits
+# for the flow, since its model and flow benches read the routed modulator, and the blocks
+# start at once.
 CORES         := $(shell nproc)
 BLOCK_CORES   := 1
 CIRCUIT_CORES := $(shell echo $$(( $(CORES) * 3 / 2 )))
-cores_of       = $(if $(filter signoff/poise_jitter.toml,$(1)),$(CIRCUIT_CORES),$(BLOCK_CORES))
+circuit        = $(filter signoff/poise_jitter.toml,$(1))
+cores_of       = $(if $(call circuit,$(1)),$(CIRCUIT_CORES),$(BLOCK_CORES))
+needs_of       = $(if $(call circuit,$(1)),$(MAKE) -s flow &&)
 
-signoff: all
+signoff: netlists layouts cosim rtl-images
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "== signoff starts at $$(date -u +%H:%M:%S)"
 	@mkdir -p build/logs; pids=""; \
-	$(foreach config,$(CONFIGS),{ start=$$(date +%s); signoff run -j $(call cores_of,$(config)) $(config) \
+	$(foreach config,$(CONFIGS),{ start=$$(date +%s); { $(call needs_of,$(config)) signoff run -j $(call cores_of,$(config)) $(config); } \
 		>build/logs/$(basename $(notdir $(config))).log 2>&1; status=$$?; \
 		echo "$(config): $$(( $$(date +%s) - start )) s with -j $(call cores_of,$(config))" >build/logs/$(basename $(notdir $(config))).time; \
 		exit $$status; } & pids="$$pids $$!";) \
@@ -78,12 +82,11 @@ signoff: all
 	done; \
 	exit $$status
 
-# The tests run beside the flow, which uses two threads, so the sign-off starts two minutes sooner.
+# The tests run beside the sign-off, whose drawn blocks start while the flow runs.
 check:
 	@echo "== build and tests start at $$(date -u +%H:%M:%S)"
 	$(MAKE) netlists layouts cosim rtl-images
-	$(MAKE) -j 3 flow pytest rtl-test
-	$(MAKE) signoff
+	$(MAKE) -j 3 pytest rtl-test signoff
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
 # whole circuit at typical
