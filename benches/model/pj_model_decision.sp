@@ -52,6 +52,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk sync clr steer clkout vref ramp set rst
-tran 10p 630n 0 20p
+
+* The latch and buffer delays that the model takes from this run differ by
+* under 0.02 ps between 16 and 31 periods (ss_cold and ss_hot), so 16 are run.
+tran 10p 330n 0 20p
 wrdata decision.dat clk sync clr steer clkout ramp set rst vref
 .endc
