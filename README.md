@@ -42,7 +42,7 @@ The blocks are listed in the table below.
 
 ## 2 Results
 
-The table below is still that of the clean-clone run made before the comparator and the mirror were changed for the timing with a real reference (design review section 10). The figures of those changes come from single-corner `signoff sim` runs, drawn blocks extracted: transfer rows met at every corner, jitter 9.45 to 14.45 ps (ss_hot), analog power about 0.34 mW at tt, comparator area 2688 µm² with comp_delay at most 1.41 ns (row tightened to 1.7 ns), and the power-up rows of the datasheet's section 7.
+The table below is still that of the clean-clone run made before the comparator and the mirror were changed for the timing with a real reference (design review section 10). The figures of those changes come from single-corner `signoff sim` runs, drawn blocks extracted: transfer rows met at every corner, jitter 9.45 to 14.45 ps (ss_hot), analog power about 0.34 mW at tt, comparator area 2688 µm² with comp_delay at most 1.41 ns (row tightened to 1.7 ns), and the power-up rows of the datasheet's section 7. The comparator's tail diode current was then doubled so that the benches settle in 28 periods (design failure 49). With it the same kind of runs give memory 0.30 to 1.58 ps (ss_hot), jitter 9.50 to 14.59 ps (ss_hot), analog power 0.364 mW at tt, comp_delay at most 1.41 ns and model_pattern_agreement 0.31 ps at ss_hot and 0.77 ps at ss_cold.
 
 The figures below come from one run of `make signoff` (the check that CI runs) in a clean
 clone with an empty HOME on 8 cores, which runs `signoff run` on every configuration in

@@ -67,7 +67,7 @@ each corner named there.
 
 ## 4 Results
 
-The table below is still that of the clean-clone run made before the comparator and the mirror were changed for the timing with a real reference (design review section 10). The figures of those changes come from single-corner `signoff sim` runs, drawn blocks extracted: transfer rows met at every corner, jitter 9.45 to 14.45 ps (ss_hot), analog power about 0.34 mW at tt, comparator area 2688 µm² with comp_delay at most 1.41 ns (row tightened to 1.7 ns), and the power-up rows of section 7.
+The table below is still that of the clean-clone run made before the comparator and the mirror were changed for the timing with a real reference (design review section 10). The figures of those changes come from single-corner `signoff sim` runs, drawn blocks extracted: transfer rows met at every corner, jitter 9.45 to 14.45 ps (ss_hot), analog power about 0.34 mW at tt, comparator area 2688 µm² with comp_delay at most 1.41 ns (row tightened to 1.7 ns), and the power-up rows of section 7. The comparator's tail diode current was then doubled so that the benches settle in 28 periods (design failure 49). With it the same kind of runs give memory 0.30 to 1.58 ps (ss_hot), jitter 9.50 to 14.59 ps (ss_hot), analog power 0.364 mW at tt, comp_delay at most 1.41 ns and model_pattern_agreement 0.31 ps at ss_hot and 0.77 ps at ss_cold.
 
 The results are listed in the table below. They come from one run of `make signoff`, the
 check that CI runs, in a clean clone with an empty HOME on 8 cores (CI=true, 2026-12-23).
@@ -154,14 +154,14 @@ capacitance times its slew. The terms are listed in the table below (rms, same r
 The power-up bench runs in CI at every corner. Both supplies rise from zero in 100 ns, IREF is
 drawn at 9.5 µA by a cascoded NMOS sink (held within 2% of 9.5 µA by the bench), RST_N is
 released at 120 ns and pattern 0101 repeats for 40 periods. Its figures (`signoff sim
-signoff/poise_jitter.toml powerup`, drawn blocks extracted, before the last clean-clone run)
-are listed in the table below.
+signoff/poise_jitter.toml powerup`, drawn blocks extracted, with the comparator's doubled tail
+diode current) are listed in the table below.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Row |
 |---|---|---|---|---|---|
-| latch set to CLR's rise, settled periods | 3.07 ns | 1.46 ns | 1.66 ns | 4.23 ns | set_to_clr_margin, at least 1.0 ns |
-| RAMP above its floor at release | 2.6 µV | 5.4 µV | 25.5 µV | 1.8 µV | powerup_reset_residual, at most 100 µV |
-| missing edges from the 10th period after release | 1 | 4 | 3 | 0 | powerup_edges, at most 0, open |
+| latch set to CLR's rise, settled periods | 3.10 ns | 1.52 ns | 1.71 ns | 4.24 ns | set_to_clr_margin, at least 1.0 ns |
+| RAMP above its floor at release | 2.3 µV | 9.1 µV | 16.1 µV | 1.7 µV | powerup_reset_residual, at most 100 µV |
+| missing edges from the 10th period after release | 0 | 1 | 2 | 0 | powerup_edges, at most 0, open |
 | IREF pin | 0.63 V | 0.43 V | 0.50 V | 0.87 V | |
 
 VBP is decoupled to VDDA, so it rises with the supply and the sink alone must pull it down.

@@ -88,6 +88,7 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | model_pattern_agreement | 1 | Ramp run with the core's latch, set by its comparator (failure 39), the routed STEER skew of 7 ps in both sequences | 0.79 ps at tt | `signoff sim ... model --corner tt`, extracted |
 | model_pattern_agreement | 2 | Attempt 1, the pattern sequence without the routed skew, since the whole-circuit reference drives STEER from the bench's bridge and kit buffer | 0.42 (tt), 0.61 (ss_cold), 1.05 (ss_hot) and 0.82 ps (ff_hot) against 0.5 ps. At ss_hot the error grows by about 0.3 ps a one (the model's span 1.1 ps short), at ff_hot the single ones read 0.5 to 0.8 ps early | `signoff sim ... model`, extracted |
 | model_pattern_agreement | 3 | Attempt 2 with each pattern's charge read at its own rise to 5 mV under the trip, in case the current after the last steered slot still differs from the table | 0.43, 0.60, 1.05 and 0.83 ps, no change, so the error is not in the last part of the ramp. Not adopted | attempt 2's records rerun through the model by hand |
+| model_pattern_agreement | 4 | Comparator's tail diode current doubled, 28 settling periods and a decision run of 16 periods, none of them aimed at this row | 0.77 ps (ss_cold) and 0.31 ps (ss_hot) against 0.5 ps; tt and ff_hot not run | `signoff sim ... model`, extracted |
 | steer_run_charge | 1 | First drawn steered cell, its driver's output wires 0.19 µm from their gate wires | -0.021 fC at tt (RAMP at 0.30 V) against 0.015 fC | `signoff sim signoff/pj_steer.toml steer`, extracted |
 | steer_run_charge | 2 | Driver outputs moved 0.5 µm from the gate wires, STEER through a kit sg13g2_buf_2 | 0.0089 (tt) to 0.0151 fC (ss_cold), where the buffer widens the 2.5 ns pulse by 7.4 ps | `signoff run signoff/pj_steer.toml`, extracted |
 | steer_run_charge | 3 | Same cell, STEER straight from a 50 Ω source, since the logic's pulse-width error has its own item (steer_skew_row) | 0.0101 (ss_cold) to 0.0159 fC (ss_hot), 0.0151 fC at tt. gate_dump lags gate_ramp by 26 to 38 ps in the cell's own driver. Lengthening the gate_ramp inverter to line up the edges gave 0.036 to 0.039 fC in a trial | `signoff run signoff/pj_steer.toml`, extracted |
@@ -96,6 +97,7 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | set_to_clr_margin | 3 | Tail 96 µA, copies 1:1, NMOS-heavy inverter (M9 4u), no MIM on `amp`, drawn | 1.41 ns at ss_cold with IREF at 9.5 µA (transfer), 1.46 ns (power-up bench), met at every corner; jitter 9.45 to 14.45 ps. Adopted | `signoff sim ... transfer --at iref=9.5u`, `... powerup`, `... noise`, extracted |
 | powerup_edges | 1 | Mirror with the raised IREF pin, comparator as landed, IREF at 9.5 µA from a cascoded NMOS sink, RST_N released at 120 ns | 1 (tt), 4 (ss_cold), 3 (ss_hot), 0 (ff_hot) missing edges from the 10th period after the release, against 0 | `signoff sim ... powerup`, extracted |
 | powerup_edges | 2 | Attempt 1 with the comparator of set_to_clr_margin attempt 3 | 1, 4, 3 and 0 missing edges, no change, since the start of the bias and not the decision sets the first edge | `signoff sim ... powerup`, extracted |
+| powerup_edges | 3 | Comparator's tail diode current doubled (MB3B, MB4B), so tbias starts with twice the pull-down | 0 (tt), 1 (ss_cold), 2 (ss_hot), 0 (ff_hot) missing edges | `signoff sim ... powerup`, extracted |
 
 Trials of attempt 3 at ss_hot, each on the whole circuit with the noise bench as it was
 then (static estimate only), are given in the table below (comparator term, then total).
@@ -166,11 +168,37 @@ benches hold within 0.05 ps), memory and jitter at ss_hot unless a corner is nam
 
 | Trial | Design | Settling | Step | Memory | Jitter | Run |
 |---|---|---|---|---|---|---|
-| 1 | As landed | 40 | 0.0035 ps (ss_hot), 0.0014 to 0.0017 ps elsewhere | 1.55 ps | 14.44 ps | `signoff sim ... transfer`, `... noise`, extracted |
-| 2 | As landed | 24 to 33 | up to 0.040 ps from the scatter of failure 48 alone, in the same periods at every corner | | | transfer deck rerun by hand at four corners, extracted |
-| 3 | As landed, rig of failure 48 | 28 | 0.026 ps (ss_hot), 0.020 ps (ss_cold), 0.015 ps (tt), 0.017 ps (ff_hot); 0.013 ps at ss_hot after 33 | 1.47 ps | | transfer deck rerun by hand at four corners, extracted |
-| 4 | Tail diode current doubled (trial netlist) | 28 | 0.017 ps (ss_hot), 0.016 ps (ss_cold) | 1.52 ps, 1.34 ps at ss_cold | 14.46 ps | transfer and noise decks rerun by hand, extracted |
-| 5 | Tail diode current quadrupled (trial netlist), old rig | 28 | the comparator's share is gone after 10 periods, the I_DC leg's tail is unchanged | 1.68 ps | 14.50 ps | transfer and noise decks rerun by hand, extracted |
-| 6 | Mirror's replica chain at four times the current, resistors a quarter (trial netlist), old rig | 28 | the comparator's share is left: 0.12 ps after 15, 0.078 ps after 20, 0.022 ps after 25 | 1.35 ps | 14.44 ps | transfer and noise decks rerun by hand, extracted |
-| 7 | Trials 5 and 6 together, old rig | 13 | below 0.01 ps of drift from the 13th period, plus the scatter of failure 48 | 1.39 ps | | transfer deck rerun by hand, extracted |
-| 8 | Tail diode current doubled, drawn (MB3B, MB4B), rig of failure 48 | 28 | 0.0104 ps (tt), 0.0169 ps (ss_cold), 0.0169 ps (ss_hot), 0.0107 ps (ff_hot); -0.0082 to 0.0049 ps over three mismatch samples at each slow corner | 0.36, 1.26, 1.58 and 0.30 ps | 9.50 to 14.59 ps | `signoff sim ... transfer`, `... noise`, `... mc --samples 3`, extracted. Adopted |
+| 1 | As landed | 40 | 0.0035 ps, 0.0014 to 0.0017 ps at the other corners | 1.55 ps | 14.44 ps | `signoff sim ... transfer` and `... noise`, extracted |
+| 2 | As landed, read after fewer periods | 24 to 33 | up to 0.04 ps of the scatter of failure 48 on top of the drift, in the same periods at every corner, so a cut could pass or fail by chance | | | transfer deck rerun by hand with the bias nodes saved, four corners, extracted |
+| 3 | As landed, rig of failure 48 | 28 | 0.026 ps, 0.020 ps (ss_cold), 0.015 ps (tt), 0.017 ps (ff_hot); 0.013 ps after 33 | 1.47 ps, 1.37 ps (ss_cold) | | transfer deck rerun by hand, four corners, extracted |
+| 4 | Tail diode current doubled (four more fingers each of MB3 and MB4 in the extracted netlist), rig of failure 48 | 28 | 0.017 ps, 0.016 ps (ss_cold) | 1.52 ps, 1.34 ps (ss_cold) | 14.46 ps | transfer and noise decks rerun by hand, extracted |
+| 5 | Tail diode current quadrupled (same way), old rig | 28 | 0.029 ps with the scatter; the comparator's share is gone after 10 periods and the I_DC leg's tail is left | 1.68 ps | 14.50 ps | transfer and noise decks rerun by hand, extracted |
+| 6 | Mirror's replica chain at four times the current with a quarter of the resistance (schematic netlist), old rig | 28 | the comparator's share is left: 0.12 ps in the 15th period, 0.078 ps in the 20th, 0.022 ps in the 25th | 1.35 ps | 14.44 ps | transfer and noise decks rerun by hand, extracted |
+| 7 | Trials 5 and 6 together, old rig | 28 | drift below 0.01 ps from the 13th period, plus the scatter | 1.39 ps | | transfer deck rerun by hand, extracted |
+| 8 | Tail diode current doubled, drawn (MB3B, MB4B), rig of failures 48 and 50 | 28 | 0.0104 ps (tt), 0.0169 ps (ss_cold), 0.0169 ps (ss_hot), 0.0107 ps (ff_hot); mismatch bench 0.0148 to 0.0151 ps (ss_cold) and 0.0195 to 0.0204 ps (ss_hot) over three samples each, span 365.7 ps or more | 0.36, 1.26, 1.58 and 0.30 ps (tt, ss_cold, ss_hot, ff_hot) | 9.50 to 14.59 ps | `signoff sim ... transfer`, `... noise` and `... mc --samples 3`, extracted. Adopted |
+| 9 | Trial 8 with the replica chain of trial 6 | 20 | 0.020 ps, 0.002 ps (ss_cold), and within 0.025 ps from the 15th period at both | 1.33 ps, 1.15 ps (ss_cold) | 14.58 ps, 9.50 ps (ss_cold) | transfer and noise decks rerun by hand, extracted. Left for the mirror |
+
+## 4 Sign-off time
+
+The last clean-clone CI took 34 min 40 s on 8 cores against 30 minutes. The whole circuit took
+1923 s of it (1528 s of rows, 394 s of faults). Its runs keep the cores busy, and the four model
+benches start only after the 60 mismatch samples, so the last of them ends the rows. The
+estimates below share the 8 cores equally among the running simulations, start the runs in the
+order and number (12) that signoff uses, and take each run's CPU time from single `signoff sim`
+runs on this machine, scaled by the periods it simulates. One factor (1.07), fitted to the last
+CI run, brings the estimate of that run to 2072 s against 2080 s. The attempts are listed in the
+table below, each estimate including the earlier rows that are adopted.
+
+| Attempt | Change | Estimate | Status |
+|---|---|---|---|
+| 1 | As landed | 34.5 min | the last CI run took 34.7 min |
+| 2 | 28 settling periods instead of 40 | 29.2 min | adopted |
+| 3 | Model bench's decision run of 16 periods instead of 31 | 28.4 min | adopted |
+| 4 | Ramp corners' time points in the mismatch bench (failure 50, 9% more run time there) | 29.3 min | adopted, since without them the check passes by chance |
+| 5 | Drawn blocks' sign-off during the flow and the tests | 28.6 min | adopted |
+| 6 | KLU in place of Sparse 1.3 | no gain: the transfer deck at ss_hot took 237.6 s against 241.1 s | not adopted |
+| 7 | Mismatch bench at 200 ps steps | 4% less run time there | not adopted |
+| 8 | 16 to 80 runs at once in place of 12 | under 1% | not adopted |
+| 9 | Model bench's transistor reference from its ramp run, with no whole-circuit run | 27.8 min | not adopted: the reference would be the block run that the model's parameters come from |
+| 10 | dump_switch_short aimed at count_law_bow in the transfer bench, which it fails with 4.1 to 7.0 ps at tt, ss_cold and ss_hot | about 2 min less | not adopted: a circuit fault must move a figure of the model |
+| 11 | Settling trial 9 (the mirror's replica chain) with 20 settling periods | 25.0 min | left for the mirror |
