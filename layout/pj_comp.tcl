@@ -228,8 +228,8 @@ device nbias nmos 1   2    5 0     $yD
 device invn  nmos 2   0.13 1 14.3 $yD
 device invn2 nmos 2   0.13 1 [expr {[get invn right] + 1.0}] $yD
 
-# second halves of MB3 and MB4, right of the inverter; MB3B sits 0.5 um low so
-# that its gate row meets nbias's own
+# second halves of MB3 and MB4 beside the inverter, MB3B 0.5 um low so that its
+# gate row meets the one of nbias
 device mb3b  nmos 2   2    2 19.3  [expr {$yD - 0.5}]
 device mb4b  pmos 2   0.5  4 19.6  $yC
 

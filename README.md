@@ -127,8 +127,8 @@ and sine benches) is run by:
 make run
 ```
 
-The tests (pytest on the measurements, the modulator's Icarus test, then `signoff run` on
-every configuration in `signoff/`) are run by:
+The tests (pytest on the measurements, the modulator's Icarus test and `signoff run` on
+every configuration in `signoff/`, side by side) are run by:
 
 ```
 make check
