@@ -57,7 +57,7 @@ The failures are listed in the table below, oldest first.
 | 46 | From zero supplies with IREF at 9.5 µA, periods 9 to 12 after RST_N's release give no edge at tt, ss_cold and ss_hot | VBP is decoupled to VDDA (5.4 pF), so it rises with the supply and the mirror starts off. The sink alone pulls VBP down by about 0.5 V, about 300 ns, before I_DC can carry RAMP to VREF within a period | Open, listed in `signoff/pending` (powerup_edges attempts below). A start-up path that pulls VBP down while the bias is off is the next step |
 | 47 | The two-microsecond power-up record failed at ss_cold on 0.07 ps of scatter | It judged settling on the output edge, which carries the simulator's scatter through the decision | It judges RAMP's crossing, as the other benches do; it settles at 1302.5 ns with no missing edge at ss_cold, so failure 35 no longer occurs |
 | 48 | RAMP's crossing moved by up to 0.04 ps from one settling period to the next, in the same periods at every corner, so a shorter settling could fail the 0.05 ps check on the simulator alone | The cosimulation wrapper ran Icarus at 1 ps precision, so the times that d_cosim passed in and out were rounded, and in some periods the solver skipped the CLK point source's later breakpoint. STEER's edges then left 27.42 or 27.68 ps after CLK's crossing, and each run of the steered unit carried up to 0.5 aC more or less | The wrapper runs at 1 fs, and the later breakpoint is 0.3 ps after the crossing, where the solver's step lands in those periods too. Every STEER and CLR edge leaves 27.30 ps after CLK (transfer deck at ss_hot, 560 ns). While the bias still drifts, the solver's own steps through the buffered edges move the crossing by up to about 0.015 ps (failure 50) |
-| 49 | Every whole-circuit bench needed 40 settling periods, about half of CI's time | The benches start from the operating point with RAMP in reset, away from the bias nodes' periodic waveforms. cascode_bias swings 17 mV a period through M4's gate as RAMP resets and rises, and its chain settles in about 58 ns. The reference cascode M2 carries it into VBP, whose 180 ns filter adds a slow tail. tbias is kicked 2.8 mV a period by MT's drain and settles in about 105 ns, and moves the crossing by about 4 ps per mV through the input pair's charge on RAMP. Neither moves I_AC (transfer deck at ss_hot with RAMP's current split by block, and each node held in turn by an ideal source) | The tail diode's current is doubled (MB3B and MB4B, 8 µA, tail still 96 µA), so tbias settles twice as fast, and the benches settle 28 periods: the crossing then moves by at most 0.017 ps between the last two (settling trials in section 3). The cascode chain sets the rest and is recorded there for the mirror |
+| 49 | Every whole-circuit bench needed 40 settling periods, about half of CI's time | The benches start from the operating point with RAMP in reset, away from the bias nodes' periodic waveforms. cascode_bias swings 17 mV a period through M4's gate as RAMP resets and rises, and its chain settles in about 58 ns. The reference cascode M2 carries it into VBP, whose 180 ns filter adds a slow tail. tbias is kicked 2.8 mV a period by MT's drain and settles in about 105 ns, and moves the crossing by about 4 ps per mV through the input pair's charge on RAMP. Neither moves I_AC (transfer deck at ss_hot with RAMP's current split by block, and each node held in turn by an ideal source) | The tail diode's current is doubled (MB3B and MB4B, 8 µA, tail still 96 µA), so tbias settles twice as fast, and the benches settle 28 periods: the crossing then moves by at most 0.017 ps between the last two (settling trials in section 3). It costs 4.6 mV of the tail's headroom at ss_cold (69.0 mV left) and 0.14 ps of jitter at ss_hot (14.59 ps). The cascode chain sets the rest and is recorded there for the mirror |
 | 50 | With 28 settling periods the mismatch bench's crossing still moved by up to 0.05 ps from one period to the next, alike in every sample and at both corners, and passed its check only because the last step happened to be small | With 100 ps steps the solver stepped over the corners of the bridges' 50 ps ramps out of the logic in some periods, which moved the steered charge | The mismatch bench puts a time point on both corners of every ramp (2.3 and 52.3 ps after each CLK crossing). The crossing then falls smoothly, 0.0195 ps after 28 periods for sample 1 at ss_hot, for 9% more run time. The other benches, with 20 ps steps, wander by about 0.01 ps and gain too little for the same cost |
 
 ## 2 Attempts at missed limits
