@@ -59,8 +59,9 @@ The failures are listed in the table below, oldest first.
 | 48 | A first start-up that pulled only VBP down still left VBP falling for about 40 ns after its release at ss_cold, to 57 mV against a settled 447 mV | cascode_bias, made by the replica chain from a copy of VBP, was still at 0.72 V at release, so the reference cascode M2 was nearly off and the sink kept discharging VBP | The start-up pulls the chain's bottom down beside VBP (MS3), so the reference cascode conducts as soon as the latch lets go (scratch runs of the power-up deck, drawn blocks extracted) |
 | 49 | The steered cell's block bench biased its cell with a VBC up to 35 mV off the core's at ss_cold | The bench built the bias from kit devices as a copy of the old mirror, which did not follow the raised IREF pin and the replica cascode chain | The bench takes its bias from pj_mirror's netlist on the cascoded IREF sink, with pj_steer still extracted. Until pj_mirror is drawn the row is judged on the schematic (failure 27) |
 | 50 | The supply-step record with 2 pF on the IREF pin failed at tt, since RAMP's crossing still moved 0.073 ps a period 1 µs after the step up | The pin's capacitance leaves a slow tail in the bias's return, falling about 4% a period | Each supply level is held for 1.5 µs |
-| 51 | RAMP's crossing moved by up to 0.04 ps from one settling period to the next, in the same periods at every corner, so a shorter settling could fail the 0.05 ps check on the simulator alone | The cosimulation wrapper ran Icarus at 1 ps precision, so the times that d_cosim passed in and out were rounded, and in some periods the solver skipped the CLK point source's later breakpoint. STEER's edges then left 27.42 or 27.68 ps after CLK's crossing, and each run of the steered unit carried up to 0.5 aC more or less | The wrapper runs at 1 fs, and the later breakpoint is 0.3 ps after the crossing, where the solver's step lands in those periods too. Every STEER and CLR edge leaves 27.30 ps after CLK (transfer deck at ss_hot, 560 ns). While the bias still drifts, the solver's own steps through the buffered edges move the crossing by up to about 0.015 ps |
+| 51 | RAMP's crossing moved by up to 0.04 ps from one settling period to the next, in the same periods at every corner, so a shorter settling could fail the 0.05 ps check on the simulator alone | The cosimulation wrapper ran Icarus at 1 ps precision, so the times that d_cosim passed in and out were rounded, and in some periods the solver skipped the CLK point source's later breakpoint. STEER's edges then left 27.42 or 27.68 ps after CLK's crossing, and each run of the steered unit carried up to 0.5 aC more or less | The wrapper runs at 1 fs, and the later breakpoint is 0.3 ps after the crossing, where the solver's step lands in those periods too. Every STEER and CLR edge leaves 27.30 ps after CLK (transfer deck at ss_hot, 560 ns). While the bias still drifts, the solver's own steps through the buffered edges move the crossing by up to about 0.015 ps (failure 53) |
 | 52 | Every whole-circuit bench needed 40 settling periods, about half of CI's time | The benches start from the operating point with RAMP in reset, away from the bias nodes' periodic waveforms. cascode_bias swings 17 mV a period through M4's gate as RAMP resets and rises, and its chain settles in about 58 ns; the reference cascode M2 carries it into VBP, whose 180 ns filter adds a slow tail. tbias is kicked 2.8 mV a period by MT's drain and settles in about 105 ns, and moves the crossing by about 4 ps per mV through the input pair's charge on RAMP. Neither moves I_AC (transfer deck at ss_hot with RAMP's current split by block, and each node held in turn by an ideal source) | The tail diode's current is doubled (MB3B and MB4B, 8 µA, tail still 96 µA), so tbias settles twice as fast, and the mirror's copy, replica and chain run at 20 µA with a quarter of the resistance, so the cascode chain settles in a few periods. The benches settle 20 periods, and the crossing then moves by at most about 0.02 ps between the last two (settling trials in section 3) |
+| 53 | With 28 settling periods the mismatch bench's crossing still moved by up to 0.05 ps from one period to the next, alike in every sample and at both corners, and passed its check only because the last step happened to be small | With 100 ps steps the solver stepped over the corners of the bridges' 50 ps ramps out of the logic in some periods, which moved the steered charge | The mismatch bench puts a time point on both corners of every ramp (2.3 and 52.3 ps after each CLK crossing). The crossing then falls smoothly, 0.0195 ps after 28 periods for sample 1 at ss_hot, for 9% more run time. The other benches, with 20 ps steps, wander by about 0.01 ps and gain too little for the same cost |
 
 ## 2 Attempts at missed limits
 
@@ -90,6 +91,7 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | model_pattern_agreement | 1 | Ramp run with the core's latch, set by its comparator (failure 39), the routed STEER skew of 7 ps in both sequences | 0.79 ps at tt | `signoff sim ... model --corner tt`, extracted |
 | model_pattern_agreement | 2 | Attempt 1, the pattern sequence without the routed skew, since the whole-circuit reference drives STEER from the bench's bridge and kit buffer | 0.42 (tt), 0.61 (ss_cold), 1.05 (ss_hot) and 0.82 ps (ff_hot) against 0.5 ps. At ss_hot the error grows by about 0.3 ps a one (the model's span 1.1 ps short), at ff_hot the single ones read 0.5 to 0.8 ps early | `signoff sim ... model`, extracted |
 | model_pattern_agreement | 3 | Attempt 2 with each pattern's charge read at its own rise to 5 mV under the trip, in case the current after the last steered slot still differs from the table | 0.43, 0.60, 1.05 and 0.83 ps, no change, so the error is not in the last part of the ramp. Not adopted | attempt 2's records rerun through the model by hand |
+| model_pattern_agreement | 4 | Comparator's tail diode current doubled, 28 settling periods and a decision run of 16 periods, none of them aimed at this row | 0.77 ps (ss_cold) and 0.31 ps (ss_hot) against 0.5 ps; tt and ff_hot not run | `signoff sim ... model`, extracted |
 | steer_run_charge | 1 | First drawn steered cell, its driver's output wires 0.19 µm from their gate wires | -0.021 fC at tt (RAMP at 0.30 V) against 0.015 fC | `signoff sim signoff/pj_steer.toml steer`, extracted |
 | steer_run_charge | 2 | Driver outputs moved 0.5 µm from the gate wires, STEER through a kit sg13g2_buf_2 | 0.0089 (tt) to 0.0151 fC (ss_cold), where the buffer widens the 2.5 ns pulse by 7.4 ps | `signoff run signoff/pj_steer.toml`, extracted |
 | steer_run_charge | 3 | Same cell, STEER straight from a 50 Ω source, since the logic's pulse-width error has its own item (steer_skew_row) | 0.0101 (ss_cold) to 0.0159 fC (ss_hot), 0.0151 fC at tt. gate_dump lags gate_ramp by 26 to 38 ps in the cell's own driver. Lengthening the gate_ramp inverter to line up the edges gave 0.036 to 0.039 fC in a trial | `signoff run signoff/pj_steer.toml`, extracted |
@@ -99,6 +101,8 @@ Each attempt at a limit that is still missed is recorded in the table below.
 | powerup_edges | 1 | Mirror with the raised IREF pin, comparator as landed, IREF at 9.5 µA from a cascoded NMOS sink, RST_N released at 120 ns | 1 (tt), 4 (ss_cold), 3 (ss_hot), 0 (ff_hot) missing edges from the 10th period after the release, against 0 | `signoff sim ... powerup`, extracted |
 | powerup_edges | 2 | Attempt 1 with the comparator of set_to_clr_margin attempt 3 | 1, 4, 3 and 0 missing edges, no change, since the start of the bias and not the decision sets the first edge | `signoff sim ... powerup`, extracted |
 | powerup_edges | 3 | Start-up latch in pj_mirror: held at power-up, it pulls VBP (MS1) and the cascode chain (MS3) down, so the comparator's tail bias follows through its own copy of VBP, and lets go once the copy of VBP carries about 1.6 times its current (73 kΩ against MS2, a quarter of M8), then latches off with no static current | 0 missing edges at every corner from the 10th period after release, so the row is met; the first edges come in periods 1 to 4 with I_DC above its settled value, approaching from above. Set to CLR 3.08 (tt), 1.46 (ss_cold), 1.68 (ss_hot) and 4.35 ns (ff_hot), start-up gate 71 to 84 µV once released. Adopted | `signoff sim ... powerup`, extracted |
+| powerup_edges | 4 | Comparator's tail diode current doubled (MB3B, MB4B), so tbias starts with twice the pull-down, run without the start-up latch of attempt 3 | 0 (tt), 1 (ss_cold), 2 (ss_hot), 0 (ff_hot) missing edges | `signoff sim ... powerup`, extracted |
+| powerup_edges | 5 | Attempts 3 and 4 together, with the mirror's chain at 20 µA (as built) | 0 missing edges at every corner, set to CLR 3.10 (tt), 1.52 (ss_cold), 1.72 (ss_hot) and 4.35 ns (ff_hot), residual 1.3 to 16.7 µV, start-up gate 86 to 138 µV once released | `signoff sim ... powerup`, extracted |
 
 Trials of attempt 3 at ss_hot, each on the whole circuit with the noise bench as it was
 then (static estimate only), are given in the table below (comparator term, then total).
@@ -169,12 +173,37 @@ benches hold within 0.05 ps), memory and jitter at ss_hot unless a corner is nam
 
 | Trial | Design | Settling | Step | Memory | Jitter | Run |
 |---|---|---|---|---|---|---|
-| 1 | As landed | 40 | 0.0035 ps (ss_hot), 0.0014 to 0.0017 ps elsewhere | 1.55 ps | 14.44 ps | `signoff sim ... transfer`, `... noise`, extracted |
-| 2 | As landed | 24 to 33 | up to 0.040 ps from the scatter of failure 51 alone, in the same periods at every corner | | | transfer deck rerun by hand at four corners, extracted |
-| 3 | As landed, rig of failure 51 | 28 | 0.026 ps (ss_hot), 0.020 ps (ss_cold), 0.015 ps (tt), 0.017 ps (ff_hot); 0.013 ps at ss_hot after 33 | 1.47 ps | | transfer deck rerun by hand at four corners, extracted |
-| 4 | Tail diode current doubled (trial netlist) | 28 | 0.017 ps (ss_hot), 0.016 ps (ss_cold) | 1.52 ps, 1.34 ps at ss_cold | 14.46 ps | transfer and noise decks rerun by hand, extracted |
-| 5 | Tail diode current quadrupled (trial netlist), old rig | 28 | the comparator's share is gone after 10 periods, the I_DC leg's tail is unchanged | 1.68 ps | 14.50 ps | transfer and noise decks rerun by hand, extracted |
-| 6 | Mirror's replica chain at four times the current, resistors a quarter (trial netlist), old rig | 28 | the comparator's share is left: 0.12 ps after 15, 0.078 ps after 20, 0.022 ps after 25 | 1.35 ps | 14.44 ps | transfer and noise decks rerun by hand, extracted |
-| 7 | Trials 5 and 6 together, old rig | 13 | below 0.01 ps of drift from the 13th period, plus the scatter of failure 51 | 1.39 ps | | transfer deck rerun by hand, extracted |
-| 8 | Tail diode current doubled, drawn (MB3B, MB4B), rig of failure 51 | 28 | 0.0104 ps (tt), 0.0169 ps (ss_cold), 0.0169 ps (ss_hot), 0.0107 ps (ff_hot); -0.0082 to 0.0049 ps over three mismatch samples at each slow corner | 0.36, 1.26, 1.58 and 0.30 ps | 9.50 to 14.59 ps | `signoff sim ... transfer`, `... noise`, `... mc --samples 3`, extracted. Adopted |
+| 1 | As landed | 40 | 0.0035 ps, 0.0014 to 0.0017 ps at the other corners | 1.55 ps | 14.44 ps | `signoff sim ... transfer` and `... noise`, extracted |
+| 2 | As landed, read after fewer periods | 24 to 33 | up to 0.04 ps of the scatter of failure 51 on top of the drift, in the same periods at every corner, so a cut could pass or fail by chance | | | transfer deck rerun by hand with the bias nodes saved, four corners, extracted |
+| 3 | As landed, rig of failure 51 | 28 | 0.026 ps, 0.020 ps (ss_cold), 0.015 ps (tt), 0.017 ps (ff_hot); 0.013 ps after 33 | 1.47 ps, 1.37 ps (ss_cold) | | transfer deck rerun by hand, four corners, extracted |
+| 4 | Tail diode current doubled (four more fingers each of MB3 and MB4 in the extracted netlist), rig of failure 51 | 28 | 0.017 ps, 0.016 ps (ss_cold) | 1.52 ps, 1.34 ps (ss_cold) | 14.46 ps | transfer and noise decks rerun by hand, extracted |
+| 5 | Tail diode current quadrupled (same way), old rig | 28 | 0.029 ps with the scatter; the comparator's share is gone after 10 periods and the I_DC leg's tail is left | 1.68 ps | 14.50 ps | transfer and noise decks rerun by hand, extracted |
+| 6 | Mirror's replica chain at four times the current with a quarter of the resistance (schematic netlist), old rig | 28 | the comparator's share is left: 0.12 ps in the 15th period, 0.078 ps in the 20th, 0.022 ps in the 25th | 1.35 ps | 14.44 ps | transfer and noise decks rerun by hand, extracted |
+| 7 | Trials 5 and 6 together, old rig | 28 | drift below 0.01 ps from the 13th period, plus the scatter | 1.39 ps | | transfer deck rerun by hand, extracted |
+| 8 | Tail diode current doubled, drawn (MB3B, MB4B), rig of failures 51 and 53 | 28 | 0.0104 ps (tt), 0.0169 ps (ss_cold), 0.0169 ps (ss_hot), 0.0107 ps (ff_hot); mismatch bench 0.0148 to 0.0151 ps (ss_cold) and 0.0195 to 0.0204 ps (ss_hot) over three samples each, span 365.7 ps or more | 0.36, 1.26, 1.58 and 0.30 ps (tt, ss_cold, ss_hot, ff_hot) | 9.50 to 14.59 ps | `signoff sim ... transfer`, `... noise` and `... mc --samples 3`, extracted. Adopted |
 | 9 | Trial 8 with the mirror's copy, replica and chain at 20 µA (M6, M9 20 units, M8, M10 four 8u/8u, R1 to R4, R7, R8 at a quarter) | 20 | steps of the crossing from the 17th period on within 0.017 ps at every corner (transfer run with 28 periods); with 20 periods 0.0015 ps (ss_cold) and 0.020 ps (ss_hot) | 1.16 (ss_cold) and 1.30 ps (ss_hot) | 14.57 ps at ss_hot | `signoff sim ... transfer`, `... noise`, extracted. Adopted |
+
+## 4 Sign-off time
+
+The last clean-clone CI took 34 min 40 s on 8 cores against 30 minutes. The whole circuit took
+1923 s of it (1528 s of rows, 394 s of faults). Its runs keep the cores busy, and the four model
+benches start only after the 60 mismatch samples, so the last of them ends the rows. The
+estimates below share the 8 cores equally among the running simulations, start the runs in the
+order and number (12) that signoff uses, and take each run's CPU time from single `signoff sim`
+runs on this machine, scaled by the periods it simulates. One factor (1.07), fitted to the last
+CI run, brings the estimate of that run to 2072 s against 2080 s. The attempts are listed in the
+table below, each estimate including the earlier rows that are adopted.
+
+| Attempt | Change | Estimate | Status |
+|---|---|---|---|
+| 1 | As landed | 34.5 min | the last CI run took 34.7 min |
+| 2 | 28 settling periods instead of 40 | 29.2 min | adopted |
+| 3 | Model bench's decision run of 16 periods instead of 31 | 28.4 min | adopted |
+| 4 | Ramp corners' time points in the mismatch bench (failure 53, 9% more run time there) | 29.3 min | adopted, since without them the check passes by chance |
+| 5 | Drawn blocks' sign-off during the flow and the tests | 28.6 min | adopted |
+| 6 | KLU in place of Sparse 1.3 | no gain: the transfer deck at ss_hot took 237.6 s against 241.1 s | not adopted |
+| 7 | Mismatch bench at 200 ps steps | 4% less run time there | not adopted |
+| 8 | 16 to 80 runs at once in place of 12 | under 1% | not adopted |
+| 9 | Model bench's transistor reference from its ramp run, with no whole-circuit run | 27.8 min | not adopted: the reference would be the block run that the model's parameters come from |
+| 10 | dump_switch_short aimed at count_law_bow in the transfer bench, which it fails with 4.1 to 7.0 ps at tt, ss_cold and ss_hot | about 2 min less | not adopted: a circuit fault must move a figure of the model |
+| 11 | Settling trial 9 (the mirror's replica chain) with 20 settling periods | 25.0 min | adopted |
