@@ -21,7 +21,7 @@ save clk sync xdut.clr xdut.steer clkout vref xdut.xcore.ramp
 * The rows judge only the span and the count of edges. A 100 ps maximum step
 * cuts a quarter of the run and moves the span by under 1 ps, the delays by
 * about 2 ps and the settling step by under 0.001 ps against a 20 ps step.
-tran 10p 672n 0 100p
+tran 10p 512n 0 100p
 let ramp = v(xdut.xcore.ramp)
 let clr = v(xdut.clr)
 let steer = v(xdut.steer)
