@@ -9,8 +9,8 @@ the table below.
 
 | Corner | IREF | Settled after (ns) | Settled delay (ns) | Missing edges after | Sink (uA) | IREF pin (V) | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 10uA | 1202.52 | 15.2236 | 0 | 10.0194 | 0.619022 | measured |
-| ss_cold | 10uA | 1222.53 | 16.9899 | 0 | 9.99397 | 0.41584 | measured |
-| ss_hot | 10uA | 1342.52 | 16.7655 | 0 | 10.0026 | 0.487349 | measured |
-| ff_hot | 10uA | 1182.52 | 13.9191 | 0 | 10.0707 | 0.85501 | measured |
-| ff_hot | 10.5uA | 1162.52 | 13.2352 | 0 | 10.5712 | 0.84471 | measured |
+| tt | 10uA | 1222.53 | 15.1961 | 0 | 10.0194 | 0.619054 | measured |
+| ss_cold | 10uA | 1262.53 | 16.9284 | 0 | 9.99397 | 0.41587 | measured |
+| ss_hot | 10uA | 1362.52 | 16.7259 | 0 | 10.0026 | 0.487383 | measured |
+| ff_hot | 10uA | 1202.52 | 13.9181 | 0 | 10.0707 | 0.855026 | measured |
+| ff_hot | 10.5uA | 1182.52 | 13.2342 | 0 | 10.5712 | 0.844723 | measured |
