@@ -539,8 +539,8 @@ pj_ramp, pj_steer and pj_comp extracted, unless another run is named.
        The power-up bench runs in CI at every corner with IREF at 9.5 µA from a cascoded NMOS
        sink (within 2% of 9.5 µA or the bench fails). Its rows set_to_clr_margin and
        powerup_reset_residual are met (1.46 ns and 5.4 µV at ss_cold). Row powerup_edges
-       misses in periods 9 to 12 after the release (failure 46) and is open in
-       ``signoff/pending``. The long record (``make powerup``) settles at ss_cold.
+       missed in periods 9 to 12 after the release (failure 46) until the mirror's start-up
+       of section 11 was built, and is now met at every corner.
    * - 20
      - No row saw the decision's time against the reference.
      - Own row set_to_clr_margin on the power-up bench, and ``make reference`` records the
@@ -582,3 +582,58 @@ biases, at 0.16 V at ss_cold. It now joins VBP through 2 kΩ, and the biases com
 replica diode and its own chain (failures 43 and 44). Own row iref_pin_headroom on the
 headroom bench holds the pin at 300 mV or more with 10 µA drawn, and it reads 416 mV at
 ss_cold.
+
+11 The bias from power-up
+=========================
+
+The review of the timing work saved the bias nodes in the power-up bench and found the
+mirror's cascode chain starting last (findings 31 to 35 of the plan's review). The cases are
+covered as given in the table below. Figures come from ``signoff sim`` runs of the named bench
+at each corner with pj_ramp, pj_steer and pj_comp extracted, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 58
+
+   * - No
+     - Case
+     - Fix, and the test or run that covers it
+   * - 31
+     - VREF and IREF at their limits together move the crossing by C·VREF/I_DC, past the edge
+       margin at one end and into the steering window at the other.
+     - The datasheet gives one range for the ratio VREF/IREF, 38.1 to 42.1 mV/µA. ``make
+       reference`` runs the transfer bench at both ends of that ratio, each reached at VREF
+       0.40 V and at the opposite IREF (VREF 0.362 V with 9.5 µA, 0.442 V with 10.5 µA), at
+       the four corners, and records every row in ``doc/reference.md``, misses too.
+       RESULT31
+   * - 32
+     - A delay within 1 ps soon after release needs a start-up that lands within about 11 ps,
+       and VBP's filter alone cannot settle the benches faster without a jitter cost.
+     - VBP's filter is kept. The power-up time to a delay within 1 ps is a datasheet figure
+       from ``make powerup`` (``doc/powerup.md``): 1.22 (tt), 1.26 (ss_cold), 1.36 (ss_hot) and 1.20 µs (ff_hot) from the start of the supply ramp at 10 µA, and 1.18 µs at ff_hot with 10.5 µA, where the start-up overshoots most. The benches' settling follows
+       the comparator's tail bias and the mirror's cascode chain (failure 52): the tail diode
+       runs at 8 µA and the chain at 20 µA, so every whole-circuit bench settles 20 periods
+       instead of 40, with its unchanged check. Jitter and memory are rows at every corner
+       in CI.
+   * - 33
+     - A start-up that lets go with I_DC below its settled value loses every second edge.
+     - A latch in pj_mirror holds VBP and the bottom of the cascode chain down from power-up
+       and lets go once a copy of VBP carries about 1.6 times its settled current, then
+       latches off with no static current. VBP therefore starts below its settled value and
+       I_DC reaches its value from above. The power-up bench shows no missing edge from the
+       10th period after release at every corner (row powerup_edges), and own row
+       startup_released holds the start-up gate within 50 mV of ground once released.
+       A copy of the power-up deck with a 1 µs supply ramp, run once at ss_cold and ff_hot
+       and not kept as a bench, also gave every edge from the first period after release.
+   * - 34
+     - The comparator's tail bias waited on VBP and took about 300 ns to start.
+     - The start-up holds VBP low, so the comparator's own copy of VBP pulls tbias down at
+       once, and its tail starts from above as well. The tail diode's current is doubled
+       (MB3B, MB4B) for the benches' settling, with the memory row met at every corner.
+       Covered by the power-up bench at every corner.
+   * - 35
+     - A pad's capacitance on the IREF pin loads VBP against its supply tracking.
+     - ``make supplystep`` steps VDDA by 24 mV with 0, 0.5 and 2 pF on the pin at the four
+       corners (``doc/supplystep.md``). RESULT35 The datasheet states the delay's supply
+       sensitivity and the pin capacitance. Isolating the pin from VBP is an open item
+       (``iref_pin_isolation`` in ``signoff/pending``).

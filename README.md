@@ -29,10 +29,10 @@ The blocks are listed in the table below.
 
 | Block | Source | Contents | Layout |
 |---|---|---|---|
-| pj_mirror | `xschem/pj_mirror.sch` | cascoded PMOS mirror of source-degenerated 2u/1u units, 10-unit diode with the IREF pin on VBP, 27-unit I_DC leg, cascode biases from a replica diode, filtered VBP | not drawn |
+| pj_mirror | `xschem/pj_mirror.sch` | cascoded PMOS mirror of source-degenerated 2u/1u units, 10-unit diode with the IREF pin on VBP, 27-unit I_DC leg, cascode biases from a 20-unit replica diode and its chain, filtered VBP, start-up latch that holds VBP and the chain low until the bias runs above its settled current | not drawn |
 | pj_steer | `xschem/pj_steer.sch` | unit source and cascode, PMOS switch pair, NMOS diode dummy, local driver | `layout/pj_steer.tcl`, 452 µm² |
 | pj_ramp | `xschem/pj_ramp.sch` | 0.87 pF cap_cmim and NMOS reset switch | `layout/pj_ramp.tcl`, 834 µm² |
-| pj_comp | `xschem/pj_comp.sch` | PMOS-input pair with short, wide diode loads, decoupled tail bias, 1:1 current copies into the decision node, NMOS-heavy output inverter | `layout/pj_comp.tcl`, 2688 µm² |
+| pj_comp | `xschem/pj_comp.sch` | PMOS-input pair with short, wide diode loads, decoupled tail bias from an 8 µA diode, 1:1 current copies into the decision node, NMOS-heavy output inverter | `layout/pj_comp.tcl`, 2688 µm² |
 | pj_latch | `xschem/pj_latch.sch` | NOR set-reset latch, reset dominant | not drawn |
 | pj_obuf | `xschem/pj_obuf.sch` | tapered inverter chain into CLKOUT | not drawn |
 | pj_core | `spice/pj_core.sp` | the analog core, joining the leaf cells, with the wiring between blocks as estimates | |

@@ -120,7 +120,7 @@ alone, simulated from its extracted layout, as given in the table below from the
 ## 5 Transfer and injected tone
 
 The transfer curve at every corner, from the transfer bench of the same run, is shown below.
-Each pattern is measured on the second of two equal periods after 28 settling periods.
+Each pattern is measured on the second of two equal periods after 20 settling periods.
 
 ![Transfer](transfer.png)
 
@@ -184,7 +184,7 @@ and LVS in their own configurations. Their areas are listed in the table below.
 |---|---|---|
 | pj_ramp | 834 µm² | 0.87 pF MIM, NMOS reset switch at the RAMP corner, substrate taps |
 | pj_steer | 452 µm² | unit source, cascode and switch pair in one column, driver on the far side |
-| pj_comp | 2366 µm² | interdigitated pair with dummies, loads and copies, tail and its decoupling, bias resistor, decision MIM |
+| pj_comp | 2688 µm² | interdigitated pair with dummies, loads and copies, tail, its diode in two halves and its decoupling, bias resistor |
 
 The layouts are shown below, from their GDS by `layout/plot.py`.
 
