@@ -605,7 +605,10 @@ at each corner with pj_ramp, pj_steer and pj_comp extracted, unless another run 
        reference`` runs the transfer bench at both ends of that ratio, each reached at VREF
        0.40 V and at the opposite IREF (VREF 0.362 V with 9.5 µA, 0.442 V with 10.5 µA), at
        the four corners, and records every row in ``doc/reference.md``, misses too.
-       RESULT31
+       All 142 other row results are met. The memory row misses at the high end of the
+       ratio at ss_cold, 3.13 ps (VREF 0.40 V, IREF 9.5 µA) and 3.41 ps (VREF 0.442 V,
+       IREF 10.5 µA) against 2 ps at nominal, and is listed as reference_range_memory in
+       ``signoff/pending``. The least edge margin over the range is 3.11 ns (ss_hot).
    * - 32
      - A delay within 1 ps soon after release needs a start-up that lands within about 11 ps,
        and VBP's filter alone cannot settle the benches faster without a jitter cost.

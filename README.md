@@ -42,10 +42,8 @@ The blocks are listed in the table below.
 
 ## 2 Results
 
-The table below is still that of the clean-clone run made before the comparator and the mirror were changed for the timing with a real reference (design review section 10). The figures of those changes come from single-corner `signoff sim` runs, drawn blocks extracted: transfer rows met at every corner, jitter 9.45 to 14.45 ps (ss_hot), analog power about 0.34 mW at tt, comparator area 2688 µm² with comp_delay at most 1.41 ns (row tightened to 1.7 ns), and the power-up rows of the datasheet's section 7. The comparator's tail diode current was then doubled so that the benches settle in 28 periods (design failure 49). With it the same kind of runs give memory 0.30 to 1.58 ps (ss_hot), jitter 9.50 to 14.59 ps (ss_hot), analog power 0.364 mW at tt, comp_delay at most 1.41 ns and model_pattern_agreement 0.31 ps at ss_hot and 0.77 ps at ss_cold.
-
 The figures below come from one run of `make signoff` (the check that CI runs) in a clean
-clone with an empty HOME on 8 cores, which runs `signoff run` on every configuration in
+clone of commit 1dc8f19 with an empty HOME on 8 cores (CI=true, `.ci/run` exit 0 in 23 min 52 s), which runs `signoff run` on every configuration in
 `signoff/`. In every whole-circuit bench pj_ramp, pj_steer and pj_comp are simulated from
 their extracted layouts (capacitance only), and pj_mirror, pj_latch, pj_obuf and the kit's
 buffers from their schematics with estimated wire loads, while pj_mod runs in co-simulation.
@@ -55,34 +53,39 @@ is given.
 
 | Row | Limit | Figure | Where | Range over corners | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
-| monotonic | ≥ 0 ps | 88.963 ps | ff_hot | 88.963 to 91.29 ps | transfer | schematic, drawn blocks extracted | met |
-| span | ≥ 300 ps | 365.71 ps | ff_hot | 365.71 to 369.27 ps | transfer | schematic, drawn blocks extracted | met |
-| edge_margin | ≥ 3 ns | 4.015 ns | ss_hot | 4.015 to 6.4614 ns | transfer | schematic, drawn blocks extracted | met |
-| function_corners | ≤ 0 | 0 | tt | | transfer | schematic, drawn blocks extracted | met |
-| function_typical | ≥ 240 ps | 290.56 ps | tt | | sine | schematic, drawn blocks extracted | met |
-| function_typical_edges | ≤ 0 | 0 | tt | | sine | schematic, drawn blocks extracted | met |
-| mismatch_edges | ≤ 0 | 0 | ss_cold sample 1 | | mc | schematic, drawn blocks extracted | met |
-| mismatch_span | ≥ 250 ps | 364.21 ps | ss_hot sample 1 | 364.21 to 377.96 ps | mc | schematic, drawn blocks extracted | met |
-| jitter | ≤ 15 ps | 14.279 ps | ss_hot | 10.662 to 14.279 ps | noise | schematic, drawn blocks extracted | met |
-| power | ≤ 0.5 mW | 0.29712 mW | tt | | sine | schematic, drawn blocks extracted | met |
-| model_agreement | ≤ 5 % | 0.26304 % | ss_hot | 0.05649 to 0.26304 % | model | model (block runs, drawn blocks extracted) | met |
-| harmonic | ≤ -40 dBc | -50.2 dBc | ss_cold | -55.4 to -50.2 dBc | model | model (block runs, drawn blocks extracted) | met |
-| harmonic_stretch | ≤ -50 dBc | -50.2 dBc | ss_cold | -55.4 to -50.2 dBc | model | model (block runs, drawn blocks extracted) | met (stretch row) |
-| rtl_bench | ≤ 0 | 0 | | | rtl | RTL in Icarus | met |
-| rtl_reset | ≤ 0 | 0 | | | rtl | RTL in Icarus | met |
-| flow_routed | ≤ 0 | 0 | | | flow | routed modulator | met |
-| flow_setup | ≥ 0 ns | 0.1859 ns | slow and fast | | flow | routed modulator | met |
-| flow_hold | ≥ 0 ns | 0.0611 ns | slow and fast | | flow | routed modulator | met |
-| comp_tail_headroom (own row) | ≥ 0 mV | 89.857 mV | ss_cold | 89.857 to 471.33 mV | headroom | schematic, drawn blocks extracted | met |
-| comp_pair_headroom (own row) | ≥ 0 mV | 304.4 mV | ff_hot | 304.4 to 379.08 mV | headroom | schematic, drawn blocks extracted | met |
-| reset_time (own row) | ≥ 1 ns | 1.6578 ns | ss_cold | 1.6578 to 4.9083 ns | transfer | schematic, drawn blocks extracted | met |
-| reset_residual (own row) | ≤ 100 uV | 15.066 uV | ss_hot | 1.1328 to 15.066 uV | transfer | schematic, drawn blocks extracted | met |
-| ramp_total_capacitance (own row) | ≤ 1.1 pF | 1.0661 pF | ss_hot | 0.88947 to 1.0661 pF | transfer | schematic, drawn blocks extracted | met |
-| count_law_bow (own row) | ≤ 3 ps | 0.99397 ps | ss_cold | 0.2494 to 0.99397 ps | transfer | schematic, drawn blocks extracted | met |
-| memory (own row) | ≤ 2 ps | 0.64685 ps | ss_hot | 0.22154 to 0.64685 ps | transfer | schematic, drawn blocks extracted | met |
-| model_pattern_agreement (own row) | ≤ 0.5 ps | 1.0495 ps | ss_hot | 0.42318 to 1.0495 ps | model | model (block runs, drawn blocks extracted) | missed, open |
+| monotonic | ≥ 0 ps | 90.409 ps | ff_hot | 90.409 to 91.271 ps | transfer | schematic, drawn blocks extracted | met |
+| span | ≥ 300 ps | 366.89 ps | ss_hot | 366.89 to 368.85 ps | transfer | schematic, drawn blocks extracted | met |
+| edge_margin | ≥ 3 ns | 3.9439 ns | ss_hot | 3.9439 to 6.4725 ns | transfer | schematic, drawn blocks extracted | met |
+| function_corners | ≤ 0 | 0 | tt |  | transfer | schematic, drawn blocks extracted | met |
+| function_typical | ≥ 240 ps | 290.89 ps | tt |  | sine | schematic, drawn blocks extracted | met |
+| function_typical_edges | ≤ 0 | 0 | tt |  | sine | schematic, drawn blocks extracted | met |
+| mismatch_edges | ≤ 0 | 0 | ss_cold sample 1 |  | mc | schematic, drawn blocks extracted | met |
+| mismatch_span | ≥ 250 ps | 360.64 ps | ss_hot sample 16 | 360.64 to 374.85 ps | mc | schematic, drawn blocks extracted | met |
+| jitter | ≤ 15 ps | 14.571 ps | ss_hot | 9.501 to 14.571 ps | noise | schematic, drawn blocks extracted | met |
+| power | ≤ 0.5 mW | 0.40101 mW | tt |  | sine | schematic, drawn blocks extracted | met |
+| model_agreement | ≤ 5 % | 0.14896 % | tt | 0.012144 to 0.14896 % | model | model (block runs, drawn blocks extracted) | met |
+| harmonic | ≤ -40 dBc | -50.418 dBc | ss_cold | -56.288 to -50.418 dBc | model | model (block runs, drawn blocks extracted) | met |
+| harmonic_stretch | ≤ -50 dBc | -50.418 dBc | ss_cold | -56.288 to -50.418 dBc | model | model (block runs, drawn blocks extracted) | met (stretch row) |
+| rtl_bench | ≤ 0 | 0 |  |  | rtl | RTL in Icarus | met |
+| rtl_reset | ≤ 0 | 0 |  |  | rtl | RTL in Icarus | met |
+| flow_routed | ≤ 0 | 0 |  |  | flow | routed modulator | met |
+| flow_setup | ≥ 0 ns | 0.1859 ns | slow and fast |  | flow | routed modulator | met |
+| flow_hold | ≥ 0 ns | 0.0611 ns | slow and fast |  | flow | routed modulator | met |
+| iref_pin_headroom (own row) | ≥ 300 mV | 415.73 mV | ss_cold | 415.73 to 856.44 mV | headroom | schematic, drawn blocks extracted | met |
+| comp_tail_headroom (own row) | ≥ 0 mV | 69.038 mV | ss_cold | 69.038 to 444.95 mV | headroom | schematic, drawn blocks extracted | met |
+| comp_pair_headroom (own row) | ≥ 0 mV | 297.15 mV | ff_hot | 297.15 to 372.39 mV | headroom | schematic, drawn blocks extracted | met |
+| reset_time (own row) | ≥ 1 ns | 2.3598 ns | ss_cold | 2.3598 to 4.8811 ns | transfer | schematic, drawn blocks extracted | met |
+| reset_residual (own row) | ≤ 100 uV | 6.6982 uV | ss_hot | 0.50226 to 6.6982 uV | transfer | schematic, drawn blocks extracted | met |
+| ramp_total_capacitance (own row) | ≤ 1.1 pF | 1.0709 pF | ss_hot | 0.89428 to 1.0709 pF | transfer | schematic, drawn blocks extracted | met |
+| count_law_bow (own row) | ≤ 3 ps | 0.74599 ps | tt | 0.26211 to 0.74599 ps | transfer | schematic, drawn blocks extracted | met |
+| memory (own row) | ≤ 2 ps | 1.3117 ps | ss_hot | 0.28013 to 1.3117 ps | transfer | schematic, drawn blocks extracted | met |
+| powerup_edges (own row) | ≤ 0 | 0 | tt |  | powerup | schematic, drawn blocks extracted | met |
+| set_to_clr_margin (own row) | ≥ 1 ns | 1.5221 ns | ss_cold | 1.5221 to 4.3468 ns | powerup | schematic, drawn blocks extracted | met |
+| powerup_reset_residual (own row) | ≤ 100 uV | 16.692 uV | ss_hot | 0.89374 to 16.692 uV | powerup | schematic, drawn blocks extracted | met |
+| startup_released (own row) | ≤ 50 mV | 0.1381 mV | ss_hot | 0.085715 to 0.1381 mV | powerup | schematic, drawn blocks extracted | met |
+| model_pattern_agreement (own row) | ≤ 0.5 ps | 0.86177 ps | tt | 0.49907 to 0.86177 ps | model | model (block runs, drawn blocks extracted) | missed, open |
 | reset_on_resistance (own row) | ≤ 300 ohm | 58.994 ohm | ss_hot | 39.411 to 58.994 ohm | headroom | schematic, drawn blocks extracted | met |
-| steer_skew (own row) | ≤ 15 ps | 7 ps | slow and fast | | flow | routed modulator | met |
+| steer_skew (own row) | ≤ 15 ps | 7 ps | slow and fast |  | flow | routed modulator | met |
 
 Each drawn block also has a configuration of kind analog, with DRC, LVS and one row on that
 block alone simulated from its extracted layout, given in the table below from the same run.
@@ -90,16 +93,15 @@ block alone simulated from its extracted layout, given in the table below from t
 | Block | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|---|
 | pj_ramp | ramp_capacitance | ≤ 0.98 pF | 0.97764 pF | ss_hot | met |
-| pj_steer | steer_run_charge | ≤ 0.015 fC | 0.015898 fC | ss_hot | missed, open |
-| pj_comp | comp_delay | ≤ 2.2 ns | 1.9982 ns | ss_cold | met |
+| pj_steer | steer_run_charge | ≤ 0.015 fC | 0.015837 fC | ss_hot | missed, open |
+| pj_comp | comp_delay | ≤ 1.7 ns | 1.4107 ns | ff_hot | met |
 
 pj_ramp and pj_comp end with SIGNOFF PASS. pj_steer and poise_jitter end with SIGNOFF OPEN,
-since the rows and items in `signoff/pending` are open: the model's pattern agreement, the
-steered cell's charge per run, and the goal on the modulator's power, which the sign-off
-command cannot read in this configuration (its reason starts with `tool:`). The four planted
-faults (a miscounted I_DC leg, a missing gate via in pj_ramp, the dither not shifted near the
-ends of the word range, and a dump switch with a short gate) are each caught by the row or
-check they name.
+since the rows in `signoff/pending` are open: the model's pattern agreement and the steered
+cell's charge per run, which its block bench now judges with pj_mirror from its schematic. The
+four planted faults (a miscounted I_DC leg, a missing gate via in pj_ramp, the dither not
+shifted near the ends of the word range, and a dump switch with a short gate) are each caught
+by the row or check they name.
 
 The transfer curve at every corner and the injected tone at tt, from the same run, are shown
 below. Both plots are generated by `make plots` (`pjmeas/plots.py`) from the last sign-off run.

@@ -67,10 +67,9 @@ each corner named there.
 
 ## 4 Results
 
-The table below is still that of the clean-clone run made before the comparator and the mirror were changed for the timing with a real reference (design review section 10). The figures of those changes come from single-corner `signoff sim` runs, drawn blocks extracted: transfer rows met at every corner, jitter 9.45 to 14.45 ps (ss_hot), analog power about 0.34 mW at tt, comparator area 2688 µm² with comp_delay at most 1.41 ns (row tightened to 1.7 ns), and the power-up rows of section 7. The comparator's tail diode current was then doubled so that the benches settle in 28 periods (design failure 49). With it the same kind of runs give memory 0.30 to 1.58 ps (ss_hot), jitter 9.50 to 14.59 ps (ss_hot), analog power 0.364 mW at tt, comp_delay at most 1.41 ns and model_pattern_agreement 0.31 ps at ss_hot and 0.77 ps at ss_cold.
-
 The results are listed in the table below. They come from one run of `make signoff`, the
-check that CI runs, in a clean clone with an empty HOME on 8 cores (CI=true, 2026-12-23).
+check that CI runs, in a clean clone of commit 1dc8f19 with an empty HOME on 8 cores (CI=true,
+2026-12-24, `.ci/run` exit 0 in 23 min 52 s).
 Each row holds at every corner of section 3 unless its corners are named, and the worst value is given with its corner. In every whole-circuit bench
 pj_ramp, pj_steer and pj_comp are simulated from their extracted layouts (capacitance only),
 pj_mirror, pj_latch, pj_obuf and the kit's buffers from their schematics with estimated wire
@@ -79,34 +78,39 @@ from the schematic with extracted blocks, or from an extracted layout alone.
 
 | Row | Limit | Figure | Where | Range over corners | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
-| monotonic | ≥ 0 ps | 88.963 ps | ff_hot | 88.963 to 91.29 ps | transfer | schematic, drawn blocks extracted | met |
-| span | ≥ 300 ps | 365.71 ps | ff_hot | 365.71 to 369.27 ps | transfer | schematic, drawn blocks extracted | met |
-| edge_margin | ≥ 3 ns | 4.015 ns | ss_hot | 4.015 to 6.4614 ns | transfer | schematic, drawn blocks extracted | met |
-| function_corners | ≤ 0 | 0 | tt | | transfer | schematic, drawn blocks extracted | met |
-| function_typical | ≥ 240 ps | 290.56 ps | tt | | sine | schematic, drawn blocks extracted | met |
-| function_typical_edges | ≤ 0 | 0 | tt | | sine | schematic, drawn blocks extracted | met |
-| mismatch_edges | ≤ 0 | 0 | ss_cold sample 1 | | mc | schematic, drawn blocks extracted | met |
-| mismatch_span | ≥ 250 ps | 364.21 ps | ss_hot sample 1 | 364.21 to 377.96 ps | mc | schematic, drawn blocks extracted | met |
-| jitter | ≤ 15 ps | 14.279 ps | ss_hot | 10.662 to 14.279 ps | noise | schematic, drawn blocks extracted | met |
-| power | ≤ 0.5 mW | 0.29712 mW | tt | | sine | schematic, drawn blocks extracted | met |
-| model_agreement | ≤ 5 % | 0.26304 % | ss_hot | 0.05649 to 0.26304 % | model | model (block runs, drawn blocks extracted) | met |
-| harmonic | ≤ -40 dBc | -50.2 dBc | ss_cold | -55.4 to -50.2 dBc | model | model (block runs, drawn blocks extracted) | met |
-| harmonic_stretch | ≤ -50 dBc | -50.2 dBc | ss_cold | -55.4 to -50.2 dBc | model | model (block runs, drawn blocks extracted) | met (stretch row) |
-| rtl_bench | ≤ 0 | 0 | | | rtl | RTL in Icarus | met |
-| rtl_reset | ≤ 0 | 0 | | | rtl | RTL in Icarus | met |
-| flow_routed | ≤ 0 | 0 | | | flow | routed modulator | met |
-| flow_setup | ≥ 0 ns | 0.1859 ns | slow and fast | | flow | routed modulator | met |
-| flow_hold | ≥ 0 ns | 0.0611 ns | slow and fast | | flow | routed modulator | met |
-| comp_tail_headroom (own row) | ≥ 0 mV | 89.857 mV | ss_cold | 89.857 to 471.33 mV | headroom | schematic, drawn blocks extracted | met |
-| comp_pair_headroom (own row) | ≥ 0 mV | 304.4 mV | ff_hot | 304.4 to 379.08 mV | headroom | schematic, drawn blocks extracted | met |
-| reset_time (own row) | ≥ 1 ns | 1.6578 ns | ss_cold | 1.6578 to 4.9083 ns | transfer | schematic, drawn blocks extracted | met |
-| reset_residual (own row) | ≤ 100 uV | 15.066 uV | ss_hot | 1.1328 to 15.066 uV | transfer | schematic, drawn blocks extracted | met |
-| ramp_total_capacitance (own row) | ≤ 1.1 pF | 1.0661 pF | ss_hot | 0.88947 to 1.0661 pF | transfer | schematic, drawn blocks extracted | met |
-| count_law_bow (own row) | ≤ 3 ps | 0.99397 ps | ss_cold | 0.2494 to 0.99397 ps | transfer | schematic, drawn blocks extracted | met |
-| memory (own row) | ≤ 2 ps | 0.64685 ps | ss_hot | 0.22154 to 0.64685 ps | transfer | schematic, drawn blocks extracted | met |
-| model_pattern_agreement (own row) | ≤ 0.5 ps | 1.0495 ps | ss_hot | 0.42318 to 1.0495 ps | model | model (block runs, drawn blocks extracted) | missed, open |
+| monotonic | ≥ 0 ps | 90.409 ps | ff_hot | 90.409 to 91.271 ps | transfer | schematic, drawn blocks extracted | met |
+| span | ≥ 300 ps | 366.89 ps | ss_hot | 366.89 to 368.85 ps | transfer | schematic, drawn blocks extracted | met |
+| edge_margin | ≥ 3 ns | 3.9439 ns | ss_hot | 3.9439 to 6.4725 ns | transfer | schematic, drawn blocks extracted | met |
+| function_corners | ≤ 0 | 0 | tt |  | transfer | schematic, drawn blocks extracted | met |
+| function_typical | ≥ 240 ps | 290.89 ps | tt |  | sine | schematic, drawn blocks extracted | met |
+| function_typical_edges | ≤ 0 | 0 | tt |  | sine | schematic, drawn blocks extracted | met |
+| mismatch_edges | ≤ 0 | 0 | ss_cold sample 1 |  | mc | schematic, drawn blocks extracted | met |
+| mismatch_span | ≥ 250 ps | 360.64 ps | ss_hot sample 16 | 360.64 to 374.85 ps | mc | schematic, drawn blocks extracted | met |
+| jitter | ≤ 15 ps | 14.571 ps | ss_hot | 9.501 to 14.571 ps | noise | schematic, drawn blocks extracted | met |
+| power | ≤ 0.5 mW | 0.40101 mW | tt |  | sine | schematic, drawn blocks extracted | met |
+| model_agreement | ≤ 5 % | 0.14896 % | tt | 0.012144 to 0.14896 % | model | model (block runs, drawn blocks extracted) | met |
+| harmonic | ≤ -40 dBc | -50.418 dBc | ss_cold | -56.288 to -50.418 dBc | model | model (block runs, drawn blocks extracted) | met |
+| harmonic_stretch | ≤ -50 dBc | -50.418 dBc | ss_cold | -56.288 to -50.418 dBc | model | model (block runs, drawn blocks extracted) | met (stretch row) |
+| rtl_bench | ≤ 0 | 0 |  |  | rtl | RTL in Icarus | met |
+| rtl_reset | ≤ 0 | 0 |  |  | rtl | RTL in Icarus | met |
+| flow_routed | ≤ 0 | 0 |  |  | flow | routed modulator | met |
+| flow_setup | ≥ 0 ns | 0.1859 ns | slow and fast |  | flow | routed modulator | met |
+| flow_hold | ≥ 0 ns | 0.0611 ns | slow and fast |  | flow | routed modulator | met |
+| iref_pin_headroom (own row) | ≥ 300 mV | 415.73 mV | ss_cold | 415.73 to 856.44 mV | headroom | schematic, drawn blocks extracted | met |
+| comp_tail_headroom (own row) | ≥ 0 mV | 69.038 mV | ss_cold | 69.038 to 444.95 mV | headroom | schematic, drawn blocks extracted | met |
+| comp_pair_headroom (own row) | ≥ 0 mV | 297.15 mV | ff_hot | 297.15 to 372.39 mV | headroom | schematic, drawn blocks extracted | met |
+| reset_time (own row) | ≥ 1 ns | 2.3598 ns | ss_cold | 2.3598 to 4.8811 ns | transfer | schematic, drawn blocks extracted | met |
+| reset_residual (own row) | ≤ 100 uV | 6.6982 uV | ss_hot | 0.50226 to 6.6982 uV | transfer | schematic, drawn blocks extracted | met |
+| ramp_total_capacitance (own row) | ≤ 1.1 pF | 1.0709 pF | ss_hot | 0.89428 to 1.0709 pF | transfer | schematic, drawn blocks extracted | met |
+| count_law_bow (own row) | ≤ 3 ps | 0.74599 ps | tt | 0.26211 to 0.74599 ps | transfer | schematic, drawn blocks extracted | met |
+| memory (own row) | ≤ 2 ps | 1.3117 ps | ss_hot | 0.28013 to 1.3117 ps | transfer | schematic, drawn blocks extracted | met |
+| powerup_edges (own row) | ≤ 0 | 0 | tt |  | powerup | schematic, drawn blocks extracted | met |
+| set_to_clr_margin (own row) | ≥ 1 ns | 1.5221 ns | ss_cold | 1.5221 to 4.3468 ns | powerup | schematic, drawn blocks extracted | met |
+| powerup_reset_residual (own row) | ≤ 100 uV | 16.692 uV | ss_hot | 0.89374 to 16.692 uV | powerup | schematic, drawn blocks extracted | met |
+| startup_released (own row) | ≤ 50 mV | 0.1381 mV | ss_hot | 0.085715 to 0.1381 mV | powerup | schematic, drawn blocks extracted | met |
+| model_pattern_agreement (own row) | ≤ 0.5 ps | 0.86177 ps | tt | 0.49907 to 0.86177 ps | model | model (block runs, drawn blocks extracted) | missed, open |
 | reset_on_resistance (own row) | ≤ 300 ohm | 58.994 ohm | ss_hot | 39.411 to 58.994 ohm | headroom | schematic, drawn blocks extracted | met |
-| steer_skew (own row) | ≤ 15 ps | 7 ps | slow and fast | | flow | routed modulator | met |
+| steer_skew (own row) | ≤ 15 ps | 7 ps | slow and fast |  | flow | routed modulator | met |
 
 The drawn blocks have configurations of their own, with DRC, LVS and one row on the block
 alone, simulated from its extracted layout, as given in the table below from the same run.
@@ -114,8 +118,8 @@ alone, simulated from its extracted layout, as given in the table below from the
 | Block | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|---|
 | pj_ramp | ramp_capacitance | ≤ 0.98 pF | 0.97764 pF | ss_hot | met |
-| pj_steer | steer_run_charge | ≤ 0.015 fC | 0.015898 fC | ss_hot | missed, open |
-| pj_comp | comp_delay | ≤ 2.2 ns | 1.9982 ns | ss_cold | met |
+| pj_steer | steer_run_charge | ≤ 0.015 fC | 0.015837 fC | ss_hot | missed, open |
+| pj_comp | comp_delay | ≤ 1.7 ns | 1.4107 ns | ff_hot | met |
 
 ## 5 Transfer and injected tone
 
@@ -140,40 +144,62 @@ capacitance times its slew. The terms are listed in the table below (rms, same r
 
 | Term | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| reset switch (kT/C at release) | 2.15 ps | 2.06 ps | 2.75 ps | 2.37 ps |
-| currents into RAMP | 6.36 ps | 5.87 ps | 7.08 ps | 6.89 ps |
-| comparator, static trip over 1/(2·t_d) | 7.45 ps | 6.01 ps | 11.15 ps | 9.04 ps |
-| comparator, window estimate | 8.62 ps | 8.66 ps | 12.09 ps | 10.53 ps |
-| latch and output buffer | 0.01 ps | 0.02 ps | 0.03 ps | 0.01 ps |
-| total with the static comparator term | 10.03 ps | 8.65 ps | 13.49 ps | 11.61 ps |
-| total with the window term (the row) | 10.93 ps | 10.66 ps | 14.28 ps | 12.80 ps |
-| comparator delay t_d, crossing to its output | 1.61 ns | 2.14 ns | 1.55 ns | 1.41 ns |
+| reset switch (kT/C at release) | 2.15 ps | 2.05 ps | 2.75 ps | 2.36 ps |
+| currents into RAMP | 6.40 ps | 5.88 ps | 7.10 ps | 6.90 ps |
+| comparator, static trip over 1/(2·t_d) | 8.03 ps | 7.17 ps | 12.42 ps | 8.20 ps |
+| comparator, window estimate | 8.04 ps | 6.90 ps | 11.05 ps | 10.68 ps |
+| latch and output buffer | 0.02 ps | 0.02 ps | 0.03 ps | 0.01 ps |
+| total with the static comparator term | 10.49 ps | 9.50 ps | 14.57 ps | 10.97 ps |
+| total with the window term | 10.50 ps | 9.30 ps | 13.42 ps | 12.93 ps |
+| the row (the larger total) | 10.50 ps | 9.50 ps | 14.57 ps | 12.93 ps |
+| comparator delay t_d, crossing to its output | 1.22 ns | 1.31 ns | 1.07 ns | 1.46 ns |
 
-## 7 Power-up and reference range
+## 7 Power-up, reference range and supply
+
+pj_mirror starts through a latch. At power-up it holds VBP and the bottom of the cascode chain
+low, so the mirror, the I_DC leg and the comparator's own copy of VBP all run above their
+settled currents. It lets go once a copy of VBP carries about 1.6 times its settled current,
+and then stays off with no static current until the next power-up. VBP therefore starts below
+its settled value, and I_DC and the comparator's tail reach theirs from above, which keeps the
+latch's set ahead of CLR while the bias settles.
 
 The power-up bench runs in CI at every corner. Both supplies rise from zero in 100 ns, IREF is
 drawn at 9.5 µA by a cascoded NMOS sink (held within 2% of 9.5 µA by the bench), RST_N is
-released at 120 ns and pattern 0101 repeats for 40 periods. Its figures (`signoff sim
-signoff/poise_jitter.toml powerup`, drawn blocks extracted, with the comparator's doubled tail
-diode current) are listed in the table below.
+released at 120 ns and pattern 0101 repeats for 40 periods. Its figures, from the same run as
+section 4, are listed in the table below.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Row |
 |---|---|---|---|---|---|
-| latch set to CLR's rise, settled periods | 3.10 ns | 1.52 ns | 1.71 ns | 4.24 ns | set_to_clr_margin, at least 1.0 ns |
-| RAMP above its floor at release | 2.3 µV | 9.1 µV | 16.1 µV | 1.7 µV | powerup_reset_residual, at most 100 µV |
-| missing edges from the 10th period after release | 0 | 1 | 2 | 0 | powerup_edges, at most 0, open |
+| missing edges from the 10th period after release | 0 | 0 | 0 | 0 | powerup_edges, at most 0 |
+| latch set to CLR's rise, settled periods | 3.10 ns | 1.52 ns | 1.72 ns | 4.35 ns | set_to_clr_margin, at least 1.0 ns |
+| RAMP above its floor at release | 1.3 µV | 7.5 µV | 16.7 µV | 0.9 µV | powerup_reset_residual, at most 100 µV |
+| start-up gate once released | 0.14 mV | 0.13 mV | 0.14 mV | 0.09 mV | startup_released, at most 50 mV |
 | IREF pin | 0.63 V | 0.43 V | 0.50 V | 0.87 V | |
 
-VBP is decoupled to VDDA, so it rises with the supply and the sink alone must pull it down.
-The first edge therefore comes 8 to 13 periods after the release (section 10). The long record
-at 10 µA (`make powerup`, `doc/powerup.md`) gives the time to a delay settled within 1 ps.
+The first edges come in periods 1 to 4 after the release, early in the period since I_DC is
+still high. The long record at 10 µA (`make powerup`, `doc/powerup.md`, drawn blocks extracted)
+gives the time from the start of the supply ramp to a delay settled within 1 ps: 1.22 µs (tt),
+1.26 µs (ss_cold), 1.36 µs (ss_hot) and 1.20 µs (ff_hot), and 1.18 µs at ff_hot with IREF at
+10.5 µA. The time is set by VBP's filter, which the jitter row needs.
 
-The rows of this datasheet were run with IREF at 10 µA, and the transfer bench was also run at
-9.5 and 10.5 µA at the four corners (`make reference`, recorded in `doc/reference.md`, drawn
-blocks extracted). Every transfer row is met over that range except the memory row at 9.5 µA,
-which reads 2.44 ps at ss_cold and 2.12 ps at ss_hot against its 2 ps at 10 µA. The IREF range
-over which the rows were run is therefore 9.5 to 10.5 µA, and a reference 5% low costs the
-memory row at the slow corners.
+From their operating point the whole-circuit benches settle for 20 periods on pattern 0101
+before they measure, and each fails if RAMP's crossing still moves by more than 0.05 ps between
+the last two settling periods. In the same run that step is at most 0.020 ps on the transfer bench (ss_hot), 0.027 ps over
+the 60 mismatch samples and 0.0023 ps on the tone run.
+
+The crossing follows C·VREF/I_DC, so the range is given for the ratio VREF/IREF, 38.1 to
+42.1 mV/µA, with IREF between 9.5 and 10.5 µA and VREF between 0.362 and 0.442 V. The transfer
+bench was run at both ends of the ratio, each reached at VREF 0.40 V and at the opposite IREF,
+at the four corners (`make reference`, `doc/reference.md`, drawn blocks extracted). Every
+transfer row is met there except the memory row at the high end of the ratio at ss_cold, which
+reads 3.13 ps (VREF 0.40 V, IREF 9.5 µA) and 3.41 ps (VREF 0.442 V, IREF 10.5 µA) against the
+2 ps that the row holds at nominal. The least edge margin over the range is 3.11 ns (ss_hot) and
+the least reset time 1.48 ns (ss_cold).
+
+The IREF pin joins VBP through 2 kΩ, and VBP tracks VDDA through 5.4 pF, so any capacitance on
+the pin disturbs that tracking. A 24 mV step on VDDA was recorded with 0, 0.5 and 2 pF from the
+pin to ground at the four corners (`make supplystep`, `doc/supplystep.md`, drawn blocks
+extracted). SUPPLY_TEXT
 
 ## 8 Layout
 
@@ -204,27 +230,27 @@ is 1.25 ns before slot 0.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| edge delay of 0000, from the start of slot 0 | 15.734 ns | 17.806 ns | 17.353 ns | 14.178 ns |
-| edge delay of 1111 | 15.366 ns | 17.437 ns | 16.985 ns | 13.812 ns |
-| crossing to latch set (comparator, wire and latch input) | 1.81 ns | 2.42 ns | 1.91 ns | 1.56 ns |
-| latch set to the next release (reset time, least) | 3.47 ns | 1.66 ns | 2.10 ns | 4.91 ns |
-| latest crossing to the next release (edge margin) | 5.28 ns | 4.07 ns | 4.02 ns | 6.46 ns |
-| total RAMP capacitance | 0.974 pF | 1.062 pF | 1.066 pF | 0.889 pF |
+| edge delay of 0000, from the start of slot 0 | 15.412 ns | 17.103 ns | 16.914 ns | 14.205 ns |
+| edge delay of 1111 | 15.043 ns | 16.735 ns | 16.547 ns | 13.837 ns |
+| crossing to latch set (comparator, wire and latch input) | 1.42 ns | 1.65 ns | 1.40 ns | 1.59 ns |
+| latch set to the next release (reset time, least) | 3.79 ns | 2.36 ns | 2.54 ns | 4.88 ns |
+| latest crossing to the next release (edge margin) | 5.21 ns | 4.01 ns | 3.94 ns | 6.47 ns |
+| total RAMP capacitance | 0.978 pF | 1.066 pF | 1.071 pF | 0.894 pF |
 
 The headroom of the comparator's stacks and the reset switch, from the headroom bench, are given
 in the table below. The margins are V_SD less the saturation voltage with both inputs at VREF.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| comparator tail source, margin | 264 mV | 90 mV | 138 mV | 471 mV |
-| comparator input device on RAMP, margin | 355 mV | 379 mV | 317 mV | 304 mV |
+| comparator tail source, margin | 241 mV | 69 mV | 110 mV | 445 mV |
+| comparator input device on RAMP, margin | 349 mV | 372 mV | 309 mV | 297 mV |
 | reset switch resistance with I_DC flowing | 39.4 Ω | 45.7 Ω | 59.0 Ω | 43.8 Ω |
 
 The power is given in the table below.
 
 | Supply | Figure | Run | View |
 |---|---|---|---|
-| VDDA, analog core over the tone run | 0.297 mW at tt | sine bench | schematic, drawn blocks extracted |
+| VDDA, analog core over the tone run | 0.401 mW at tt | sine bench | schematic, drawn blocks extracted |
 | VDDD, modulator at 400 MHz | 3.32 mW at typical (1.20 V, 25 °C) | flow bench, OpenSTA with propagated activity | routed modulator |
 
 The modulator's figure is an estimate from switching activity propagated by OpenSTA, with JW and
@@ -232,13 +258,15 @@ MODE toggling 0.0625 times a cycle, and not from a simulation.
 
 ## 10 Open items
 
-The items still open are listed in the table below. Each is still run and printed, and is kept
-in `signoff/pending`. The design's failures and the attempts at missed rows are kept in
+The items still open are listed in the table below. Each is kept in `signoff/pending`, and
+the rows among them are still run and printed by CI. The design's failures and the attempts at missed rows are kept in
 `doc/failures.md`.
 
 | Item | Figure | Status |
 |---|---|---|
-| model_pattern_agreement (own row) | 0.42 ps (tt) to 1.05 ps (ss_hot) against 0.5 ps | three recorded attempts, cause not found |
-| steer_run_charge (pj_steer) | 0.0151 fC (tt), 0.0159 fC (ss_hot) against 0.015 fC | three recorded attempts, the cell's own driver skews its two gates by 26 to 38 ps |
-| steer_run_charge at the crossings | 0.0152 to 0.0235 fC at three of six crossings | same cause |
-| powerup_edges (own row) | 1 (tt), 4 (ss_cold), 3 (ss_hot), 0 (ff_hot) missing edges from the 10th period after release | two recorded attempts, VBP's start behind its 5.4 pF to VDDA |
+| model_pattern_agreement (own row) | 0.86 ps (tt), 0.53 ps (ss_cold), 0.50 ps (ss_hot) and 0.65 ps (ff_hot) against 0.5 ps | four recorded attempts, cause not found |
+| steer_run_charge (pj_steer) | 0.0151 fC (tt), 0.0100 fC (ss_cold), 0.0158 fC (ss_hot) and 0.0139 fC (ff_hot) against 0.015 fC | three recorded attempts, the cell's own driver skews its two gates by 26 to 38 ps; with pj_mirror in the block bench the row also stands as a schematic item until pj_mirror is drawn |
+| steer_run_charge at the crossings | 0.0152 to 0.0235 fC at three of six crossings (before the block bench took pj_mirror) | same cause |
+| memory over the reference range | 3.13 and 3.41 ps at ss_cold at the high end of VREF/IREF against 2 ps at nominal | recorded by `make reference`, cause not investigated |
+| IREF pin isolation | SUPPLY_OPEN | the pin joins VBP through 2 kΩ, so a pad's capacitance splits VBP's supply tracking |
+| pj_comp block bench bias | the bench builds VBP from the old diode by hand | the bench must take pj_mirror, which makes its row schematic-only until pj_mirror is drawn |

@@ -62,6 +62,7 @@ The failures are listed in the table below, oldest first.
 | 51 | RAMP's crossing moved by up to 0.04 ps from one settling period to the next, in the same periods at every corner, so a shorter settling could fail the 0.05 ps check on the simulator alone | The cosimulation wrapper ran Icarus at 1 ps precision, so the times that d_cosim passed in and out were rounded, and in some periods the solver skipped the CLK point source's later breakpoint. STEER's edges then left 27.42 or 27.68 ps after CLK's crossing, and each run of the steered unit carried up to 0.5 aC more or less | The wrapper runs at 1 fs, and the later breakpoint is 0.3 ps after the crossing, where the solver's step lands in those periods too. Every STEER and CLR edge leaves 27.30 ps after CLK (transfer deck at ss_hot, 560 ns). While the bias still drifts, the solver's own steps through the buffered edges move the crossing by up to about 0.015 ps (failure 53) |
 | 52 | Every whole-circuit bench needed 40 settling periods, about half of CI's time | The benches start from the operating point with RAMP in reset, away from the bias nodes' periodic waveforms. cascode_bias swings 17 mV a period through M4's gate as RAMP resets and rises, and its chain settles in about 58 ns; the reference cascode M2 carries it into VBP, whose 180 ns filter adds a slow tail. tbias is kicked 2.8 mV a period by MT's drain and settles in about 105 ns, and moves the crossing by about 4 ps per mV through the input pair's charge on RAMP. Neither moves I_AC (transfer deck at ss_hot with RAMP's current split by block, and each node held in turn by an ideal source) | The tail diode's current is doubled (MB3B and MB4B, 8 µA, tail still 96 µA), so tbias settles twice as fast, and the mirror's copy, replica and chain run at 20 µA with a quarter of the resistance, so the cascode chain settles in a few periods. The benches settle 20 periods, and the crossing then moves by at most about 0.02 ps between the last two (settling trials in section 3) |
 | 53 | With 28 settling periods the mismatch bench's crossing still moved by up to 0.05 ps from one period to the next, alike in every sample and at both corners, and passed its check only because the last step happened to be small | With 100 ps steps the solver stepped over the corners of the bridges' 50 ps ramps out of the logic in some periods, which moved the steered charge | The mismatch bench puts a time point on both corners of every ramp (2.3 and 52.3 ps after each CLK crossing). The crossing then falls smoothly, 0.0195 ps after 28 periods for sample 1 at ss_hot, for 9% more run time. The other benches, with 20 ps steps, wander by about 0.01 ps and gain too little for the same cost |
+| 54 | The memory at the high end of the VREF/IREF ratio at ss_cold rose from 2.44 ps (IREF 9.5 µA, before the start-up latch, the doubled tail diode and the chain at 20 µA) to 3.13 ps, and reads 3.41 ps with VREF 0.442 V and IREF 10.5 µA, against 2 ps at nominal | Not found. The crossing comes latest there, so the reset is shortest (1.48 ns) | Open, listed in `signoff/pending` as reference_range_memory |
 
 ## 2 Attempts at missed limits
 
