@@ -42,7 +42,7 @@ The pins of the top level (`spice/poise_jitter.sp`) are listed in the table belo
 | VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply |
 | VDDD, VSSD | supply | 1.08 to 1.32 V | modulator supply |
 | IREF | input | 10 µA drawn out of the pin, 9.5 to 10.5 µA | reference current; the pin sits between 0.42 V (ss_cold) and 0.86 V (ff_hot) with 10 µA drawn (headroom bench), so a cascoded sink fits |
-| VREF | input | 0.40 V, at most 0.42 V | comparator threshold |
+| VREF | input | 0.40 V nominal, 0.362 to 0.442 V with VREF/IREF within 38.1 to 42.1 mV/µA | comparator threshold (section 7) |
 | CLK | input | 400 MHz | slot clock |
 | RST_N | input | logic | reset of the modulator, low active, asserted asynchronously and released from a CLK register |
 | MODE | input | logic | 0 modulator, 1 fixed pattern from JW[3:0] |

@@ -208,3 +208,4 @@ table below, each estimate including the earlier rows that are adopted.
 | 9 | Model bench's transistor reference from its ramp run, with no whole-circuit run | 27.8 min | not adopted: the reference would be the block run that the model's parameters come from |
 | 10 | dump_switch_short aimed at count_law_bow in the transfer bench, which it fails with 4.1 to 7.0 ps at tt, ss_cold and ss_hot | about 2 min less | not adopted: a circuit fault must move a figure of the model |
 | 11 | Settling trial 9 (the mirror's replica chain) with 20 settling periods | 25.0 min | adopted |
+| 12 | Attempts 2 to 5 and 11 together, as built | 23 min 52 s measured: `.ci/run` exit 0 in a clean clone of 1dc8f19, CI=true, empty HOME, 8 cores (poise_jitter 1425 s, pj_steer 1406 s beside it) | adopted |
