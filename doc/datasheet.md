@@ -199,7 +199,14 @@ the least reset time 1.48 ns (ss_cold).
 The IREF pin joins VBP through 2 kΩ, and VBP tracks VDDA through 5.4 pF, so any capacitance on
 the pin disturbs that tracking. A 24 mV step on VDDA was recorded with 0, 0.5 and 2 pF from the
 pin to ground at the four corners (`make supplystep`, `doc/supplystep.md`, drawn blocks
-extracted). SUPPLY_TEXT
+extracted). With no capacitance on the pin the step shifts the delay by at most 98 ps in the
+period that holds it (ss_cold), through the supply's direct coupling onto the ramp, and by at
+most 85 ps in the periods after it. The delay returns within 1 ps after 307 to 387 ns, and its
+settled sensitivity is -2.76 ps/mV at ss_cold and 0.63 ps/mV at ff_hot. With 0.5 pF on the pin
+the periods after the step shift by 121 to 232 ps and return after 587 to 687 ns, and with 2 pF
+by 390 to 549 ps. The largest pin capacitance is therefore 0.05 pF, which by linear
+interpolation between the recorded cases adds about 15 ps to the shift after a 24 mV step. A
+pad's capacitance needs the pin isolated from VBP (section 10).
 
 ## 8 Layout
 
@@ -268,5 +275,5 @@ the rows among them are still run and printed by CI. The design's failures and t
 | steer_run_charge (pj_steer) | 0.0151 fC (tt), 0.0100 fC (ss_cold), 0.0158 fC (ss_hot) and 0.0139 fC (ff_hot) against 0.015 fC | three recorded attempts, the cell's own driver skews its two gates by 26 to 38 ps; with pj_mirror in the block bench the row also stands as a schematic item until pj_mirror is drawn |
 | steer_run_charge at the crossings | 0.0152 to 0.0235 fC at three of six crossings (before the block bench took pj_mirror) | same cause |
 | memory over the reference range | 3.13 and 3.41 ps at ss_cold at the high end of VREF/IREF against 2 ps at nominal | recorded by `make reference`, cause not investigated |
-| IREF pin isolation | SUPPLY_OPEN | the pin joins VBP through 2 kΩ, so a pad's capacitance splits VBP's supply tracking |
+| IREF pin isolation | a 24 mV step on VDDA shifts the following periods by 121 to 232 ps with 0.5 pF on the pin, against 15 to 85 ps with none | the pin joins VBP through 2 kΩ, so a pad's capacitance splits VBP's supply tracking |
 | pj_comp block bench bias | the bench builds VBP from the old diode by hand | the bench must take pj_mirror, which makes its row schematic-only until pj_mirror is drawn |
