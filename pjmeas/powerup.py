@@ -85,12 +85,12 @@ def clr_margins(record, periods, vdd, vddd, vref):
     return found
 
 
-def sink_current(record, column, start, stop):
-    """Mean current of one sink over [start, stop), which must lie within SINK_TOLERANCE of SINK_CURRENT."""
+def sink_current(record, column, start, stop, reference=SINK_CURRENT):
+    """Mean current of one sink over [start, stop), which must lie within SINK_TOLERANCE of its reference."""
     current = average(record.time, record[column], start, stop)
-    if abs(current - SINK_CURRENT) > SINK_TOLERANCE * SINK_CURRENT:
+    if abs(current - reference) > SINK_TOLERANCE * reference:
         raise MeasurementError(f"{column} draws {current * 1e6:.4g} uA over the settled periods, more than "
-                               f"{SINK_TOLERANCE:.0%} from {SINK_CURRENT * 1e6:g} uA, so its sink is off")
+                               f"{SINK_TOLERANCE:.0%} from {reference * 1e6:g} uA, so its sink is off")
     return current
 
 

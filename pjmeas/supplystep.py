@@ -22,14 +22,11 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, edges, words
+from .powerup import FINAL, WITHIN, sink_current
 from .waves import MeasurementError, average, crossings, figure
 
-WITHIN = 1e-12
-FINAL = 3
-
-# the sink's reference, and how far its own current may stray from it
+# the sink's reference, the nominal IREF
 SINK_CURRENT = 10e-6
-SINK_TOLERANCE = 0.02
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CAPACITANCES = ["0", "0.5p", "2p"]
@@ -125,10 +122,7 @@ def measure(record, vdd, vddd, vref):
     after = abs(worst(up_after, down_after))
     millivolts = size * 1e3
     before = [period for period in settled if period.stop <= rise][-FINAL:]
-    sink = average(record.time, record["isink"], before[0].start, before[-1].stop)
-    if abs(sink - SINK_CURRENT) > SINK_TOLERANCE * SINK_CURRENT:
-        raise MeasurementError(f"the sink draws {sink * 1e6:.4g} uA, more than {SINK_TOLERANCE:.0%} "
-                               f"from {SINK_CURRENT * 1e6:g} uA, so it is off")
+    sink = sink_current(record, "isink", before[0].start, before[-1].stop, SINK_CURRENT)
     pin = average(record.time, record["iref"], before[0].start, before[-1].stop)
     return [figure("step_mv", millivolts),
             figure("step_phase_ns", (rise - up_periods[0].start) * 1e9),
