@@ -41,7 +41,7 @@ The pins of the top level (`spice/poise_jitter.sp`) are listed in the table belo
 |---|---|---|---|
 | VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply |
 | VDDD, VSSD | supply | 1.08 to 1.32 V | modulator supply |
-| IREF | input | 10 µA drawn out of the pin, 9.5 to 10.5 µA | reference current; the pin sits between 0.42 V (ss_cold) and 0.86 V (ff_hot) with 10 µA drawn (headroom bench), so a cascoded sink fits |
+| IREF | input | 10 µA drawn out of the pin, 9.5 to 10.5 µA. The jitter row fails at ss_hot with 9.5 µA (section 6) | reference current; the pin sits between 0.42 V (ss_cold) and 0.86 V (ff_hot) with 10 µA drawn (headroom bench), so a cascoded sink fits |
 | VREF | input | 0.40 V nominal, 0.362 to 0.442 V with VREF/IREF within 38.1 to 42.1 mV/µA | comparator threshold (section 7) |
 | CLK | input | 400 MHz | slot clock |
 | RST_N | input | logic | reset of the modulator, low active, asserted asynchronously and released from a CLK register |
@@ -137,7 +137,8 @@ tone's amplitude and rate can be changed with `make tone`.
 ## 6 Jitter
 
 ngspice has no periodic noise analysis, so the jitter row is an estimate from .noise at the
-crossing. The noise bench prints the larger of two totals: with the comparator's input noise
+crossing. The noise bench draws IREF at 10 µA. With IREF at 9.5 µA the jitter row fails at
+ss_hot. The noise bench prints the larger of two totals: with the comparator's input noise
 over the band of its delay at the static trip, and with the noise current into its decision
 node integrated as charge along the decision (the window estimate), divided by the node's
 capacitance times its slew. The terms are listed in the table below (rms, same run).
